@@ -25,9 +25,9 @@ set inputs [dict create \
     rd_units              1 \
     rf_units              4 \
     ci_units              16 \
-    s1_w_um               4 \
+    s1_w_um               3.5 \
     s1_fingers            4 \
-    s1d_w_um              2 \
+    s1d_w_um              1.25 \
     s1d_fingers           4 \
     s2_w_um               4 \
     s2_fingers            10 \

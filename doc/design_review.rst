@@ -1,0 +1,103 @@
+=====================================
+Design Review of the RCDD Feedback DAC
+=====================================
+
+1. Findings
+===========
+
+The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and P1 to P3 were found while the project built rc_core and the sizing script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A PMOS pair at VREF2 of 0.6 V has no headroom at ss, 1.62 V, 85 C, and an NMOS pair needs 0.75 V or more.
+     - high
+     - VREF1 and VREF2 of 0.4 V and 0.2 V, PMOS pair of short L with its well on the common source, inequality checked with the kit threshold at every corner and crossing by the sizing script.
+     - ``tests/sizing.test`` 3.1 to 3.5 (the inequality at ss, a case just past it, the flag over all conditions). The zcd rows at ss are not built yet.
+   * - R2
+     - Transmission gates at 0.9 V sit in their dead band at 1.62 V, so a usable R_on costs large devices and mismatch.
+     - high
+     - References of 0.8, 0.5 and 0.2 V, and every switch an NMOS with 0.4 V or more of overdrive.
+     - rc_core uses NMOS switches only. The fbswitch R_on row and the charge_error and polarity_mismatch rows are not built yet.
+   * - R3
+     - S2 in series with the discharging node puts 0.25 to 0.3 pF on it and moves the charge by 14 to 17 %.
+     - high
+     - S2 at the grounded end of R_d, sense switch S3 and reset switch S4, a budget term for capacitance on node x.
+     - rc_core is drawn with S2 at the grounded end, and the rc row of ``signoff/rcdd_dac.toml`` measures the discharge on the extracted cell. The first sign-off run of 2026-12-22 gives +6.6 % at tt, +6.0 % at ss and +7.3 % at ff against the limit of 3.23 %, so the row is not met and stands in ``signoff/pending`` (finding P3). The charge_error row is not built yet.
+   * - R4
+     - One ZCD stage integrates the slow ramp, so its end delay exceeds its step delay by 0.57 to 0.70 ns at ss.
+     - high
+     - A cascade of low-gain stages, with zcd rows for ramp delay, skew and current.
+     - Not covered yet, zcd is not built.
+   * - R5
+     - The plan's corner factors left out the MiM dw term and the sheet-dependent tc1, so beta at ss had no margin.
+     - high
+     - Corner factors from the model expressions, an RC alpha delay from the R_d and C_d units, the budget printed at every corner.
+     - ``tests/sizing.test`` 2.1 and 2.2 compare the ss and ff factors with a hand calculation from the model expressions (1.132 and 0.847 from ``make sizing``). The beta and alpha rows are not built yet.
+   * - R6
+     - The enable complement NAND(vc_b, D_b) is vc OR D, so current leaks outside the pulse.
+     - high
+     - g = vc AND clk2, en_pos = NOR(g_b, D_b), en_neg = NOR(g_b, D), dump from g_b.
+     - Not covered yet, fbswitch and its truth-table bench are not built.
+   * - R7
+     - S1 and S2 can overlap at the master edge and start a pulse with the old D.
+     - medium
+     - Break-before-make at both edges with 100 ps at ff, enables gated by clk2.
+     - Not covered yet, clkgen and the pulse bench are not built.
+   * - R8
+     - A 55 dB, 300 MHz testbench integrator hides up to 1.9 % of charge error.
+     - medium
+     - A behavioural integrator of 100 dB and 100 GHz in every row, sampled after each jittered edge.
+     - Not covered yet, the integrator driver test is not built.
+   * - R9
+     - Planted faults that crash a measure or pass, and figures that depend on inner nets.
+     - medium
+     - Window end reported when no crossing is found, units found by model name and W and L, figures from bench-side nodes.
+     - rc part: ``tests/rc.test`` rc-no-crossing, rc-start-no-crossing and rc-crossing-past-window return the window end when z does not cross; ``tests/units.test`` finds the units by model name and W and L and fails on a missing device or a garbled netlist. The rd_open fault that would show it in a sign-off run is not planted yet (``unbuilt:fault:rd_open``). The pulse and jitter parts are not built.
+   * - R10
+     - CI steps scaled to 2 cores take about 127 minutes.
+     - medium
+     - CI within 60 minutes on 8 cores and within 110 on 2, both measured.
+     - The README records both times of ``.ci/run`` on this machine.
+   * - R11
+     - Switch drive and a fast ZCD put the supply current at 394 to 449 uA.
+     - medium
+     - Revision 2 budget of 330 uA.
+     - Not covered yet, the timing_current row needs the whole DAC.
+   * - R12
+     - R_d C_d is 1.575 of nominal at ss or ff, -40 C with high passives, so the pulse runs into the next edge.
+     - low
+     - None in this release, because 7.9 ns cannot fit between alpha and beta. The R_d trim of the next release is the mend.
+     - ``make sizing`` prints the budget at the crossings (R_d C_d 1.562 and no end latency left at ss_cold). The crossing study is not built yet.
+   * - N1
+     - The ZCD input offset is missing from the charge budget. A PMOS pair of about 1 um2 of gate, the most that the 10 fF limit on node z leaves, has an offset sigma of 8.4 mV at tt over 40 samples, so 3 sigma moves the pulse end by 0.91 ns, 18 % of T_d. Both signs share the ZCD pulse, so polarity_mismatch cannot see it.
+     - high
+     - The offset is a budget term. The ZCD must cancel its offset in phase I, because a pair large enough to meet 5 % alone breaks the C_z limit. A project row for charge error over 40 mismatch samples at each corner, mean and 3 sigma within 5 %, comes with zcd.
+     - ``tclsh benches/studies/run_studies.tcl`` (offset sigma 8.41 mV, 3 sigma shift 911 ps). The row is listed as ``unbuilt:row:zcd_offset_charge``.
+   * - N2
+     - The quantizer input common mode has no value in volts. An NMOS StrongARM pair at the integrator common mode of 0.5 V carries 70 nA at tt and 131 nA at ss, 85 C for 2 um of width with its source at 0 V, far below threshold.
+     - high
+     - The quantizer input common mode is VCM = 0.5 V with each input between 0.3 V and 0.7 V, so the input pair is PMOS, and the offset, decision, tau and kickback benches run at both ends of the range.
+     - ``tclsh benches/studies/run_studies.tcl`` (NMOS currents at 0.5 V). The benches are listed as ``unbuilt:row:quantizer_input_cm``.
+   * - P1
+     - S1 must settle 1 pF to 10 time constants in about 1.7 ns, so it is about 16 um wide, and its channel and overlap charge on C_d alone would shift T_d by several percent against a 1 % budget.
+     - high
+     - A half-size dummy switch on node x driven by CLK1B cancels the injected charge. clkgen must provide CLK1B.
+     - rc_core draws S1 as four fingers of 3.5 um and the dummy as four of 1.25 um (``cells/rc_core.spice``). The share of the injection in the rc figure has not been separated in a run yet. CLK1B is listed with ``unbuilt:clkgen``.
+   * - P2
+     - The kit gives a pfet_01v8 threshold of 0.87 V at ss, 85 C for L of 0.35 um, so the headroom inequality misses by 52 mV.
+     - high
+     - The ZCD pair is sized at L of 0.18 um, which passes at every locked corner with 64 mV at ss. The ss_cold crossing still misses by 161 mV and is left to the crossing study.
+     - ``tests/sizing.test`` 3.1 and 3.4, ``make sizing`` headroom table.
+   * - P3
+     - The extracted rc_core has 29 fF of wiring from node x to VSS, 23 fF of which the MiM array alone shows at the narrowest top contact (prim_mim_cd in the primitives run), and 3 fF to VREF1; with the junctions and overlaps of S1, its dummy and S3, about 28 fF in a schematic run of the sizing work, node x carries an estimated 60 fF besides C_d. The charge budget allows 10 fF, so the discharge runs 6 to 7 % long.
+     - high
+     - Not fixed. A smaller fringe per unit (larger units or a top contact that keeps metal4 off the bottom plate), a shorter x route, and a design cancellation of the remaining systematic part are the candidates; none has been tried in a recorded attempt yet.
+     - First sign-off run of 2026-12-22 (rc row +6.6 % tt, +6.0 % ss, +7.3 % ff). Listed as ``rcdd_dac:spec:rc``.

@@ -1,0 +1,231 @@
+# ------------------------------------------------------------------
+# rc.test  tests of the rc testbench driver
+# ------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set cases  [file join $root tests cases]
+set driver [file join $root benches rc.tcl]
+source $driver
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rc_test_[pid]]
+file mkdir $scratch
+
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+testConstraint ngspice [expr {[auto_execok ngspice] ne "" && [file isdirectory $pdk/sky130A]}]
+
+# ------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------
+
+# Waveform from breakpoints, sampled every 10 ps up to 14 ns
+proc sampled {breakpoints} {
+    set values {}
+    for {set i 0} {$i <= 1400} {incr i} {
+        set t [expr {$i * 0.01}]
+        set value [lindex $breakpoints end]
+        foreach {t0 v0} [lrange $breakpoints 0 end-2] {t1 v1} [lrange $breakpoints 2 end] {
+            if {$t <= $t1} {
+                set value [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+                break
+            }
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+proc times {} {
+    set times {}
+    for {set i 0} {$i <= 1400} {incr i} {
+        lappend times [expr {$i * 0.01}]
+    }
+    return $times
+}
+
+# clk2 rises from 2.00 to 2.05 ns, so the release is at 2.025 ns
+set clk2 [sampled {0 0 2.0 0 2.05 1.8 14 1.8}]
+
+proc discharge {z {window 10.0}} {
+    global clk2
+    set result [rc::discharge_time [times] $clk2 $z 1.8 0.2 $window]
+    list [format %.4f [dict get $result td]] [dict get $result crossed]
+}
+
+# Header for the kit models at tt and 25 C, where the model temperature
+# terms are zero and the hand calculation below needs no temperature.
+proc write_header {path} {
+    global pdk
+    set models $pdk/sky130A/libs.tech/combined
+    set channel [open $path w]
+    puts $channel "* tt at 25 C for rc.test"
+    foreach line {
+        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
+        ".param process_mc_factor=1" ".param mismatch_factor=1"
+    } {
+        puts $channel $line
+    }
+    foreach file {
+        parameters_fet_tt parameters_res_nom parameters_cap_nom models_global
+        models_fet models_resistors models_capacitors
+    } {
+        puts $channel ".include $models/continuous/$file.spice"
+    }
+    puts $channel ".include $models/rescap/res_typical__cap_typical.spice"
+    puts $channel ".temp 25"
+    close $channel
+}
+
+# ------------------------------------------------------------------
+# crossing finder
+# ------------------------------------------------------------------
+
+test rc-crossing {Z steps at the release and falls through VREF2} -body {
+    discharge [sampled {0 0 2.03 0 2.06 0.4 7.06 0.1 14 0.0}]
+} -result {3.3683 1}
+
+test rc-crossing-interpolated {a crossing between samples is interpolated} -body {
+    discharge [sampled {0 0 2.03 0 2.065 0.4 10.065 0 14 0}]
+} -result {4.0400 1}
+
+test rc-no-crossing {Z never rises, so the window end is returned} -body {
+    discharge [sampled {0 0 14 0}]
+} -result {10.0000 0}
+
+test rc-start-no-crossing {Z steps up and stays, so the window end is returned} -body {
+    discharge [sampled {0 0 2.03 0 2.06 0.4 14 0.39}]
+} -result {10.0000 0}
+
+test rc-crossing-before-release {a crossing in phase I is ignored} -body {
+    discharge [sampled {0 0 0.5 0.4 1.0 0.4 1.5 0.0 2.03 0 2.06 0.4 7.06 0.1 14 0}]
+} -result {3.3683 1}
+
+test rc-crossing-inside-window {a crossing 10 ps before the window end counts} -body {
+    discharge [sampled {0 0 2.03 0 2.06 0.4 11.995 0.4 12.025 0.1 14 0}]
+} -result {9.9900 1}
+
+test rc-crossing-past-window {a crossing 10 ps after the window end does not} -body {
+    discharge [sampled {0 0 2.03 0 2.06 0.4 12.015 0.4 12.045 0.1 14 0}]
+} -result {10.0000 0}
+
+test rc-no-release {a clk2 that never rises fails} -body {
+    rc::discharge_time [times] [sampled {0 0 14 0}] [sampled {0 0 14 0}] 1.8 0.2 10.0
+} -returnCodes error -result {clk2 never rises through 0.9 V, the stimulus is broken}
+
+test rc-garbled-waveform {waveforms of unequal length fail} -body {
+    rc::discharge_time [times] [lrange $clk2 0 end-1] [sampled {0 0 14 0}] 1.8 0.2 10.0
+} -returnCodes error -result {waveform has 1401 times, 1400 clk2 and 1401 z samples}
+
+test rc-rising-crossing {the rising direction finds the first rise only} -body {
+    format %.3f [rc::crossing {0 1 2 3 4} {0 1 0 1 0} 0.5 rise -Inf Inf]
+} -result 0.500
+
+# ------------------------------------------------------------------
+# waveform file
+# ------------------------------------------------------------------
+
+test rc-read-waveform {wrdata columns are read by name} -body {
+    set path [file join $scratch wave.txt]
+    set channel [open $path w]
+    puts $channel " time v(z) v(clk2)"
+    puts $channel " 0.0e+00 1.0e-01 0.0e+00"
+    puts $channel " 1.0e-09 2.0e-01 1.8e+00"
+    close $channel
+    rc::read_waveform $path {v(z) v(clk2)}
+} -result {{0.0e+00 1.0e-09} {1.0e-01 2.0e-01} {0.0e+00 1.8e+00}}
+
+test rc-read-waveform-garbled {a value that is not a number fails} -body {
+    set path [file join $scratch garbled.txt]
+    set channel [open $path w]
+    puts $channel " time v(z) v(clk2)"
+    puts $channel " 0.0e+00 1.0e-01 0.0e+00"
+    puts $channel " 1.0e-09 nan 1.8e+00"
+    close $channel
+    rc::read_waveform $path {v(z) v(clk2)}
+} -returnCodes error -match glob -result {waveform * has a value that is not a number: nan}
+
+test rc-read-waveform-missing {a waveform that was not written fails} -body {
+    rc::read_waveform [file join $scratch none.txt] {v(z) v(clk2)}
+} -returnCodes error -match glob -result {waveform * was not written}
+
+# ------------------------------------------------------------------
+# deck
+# ------------------------------------------------------------------
+
+test rc-deck-ports {the instance follows the port order of the netlist} -body {
+    set deck [rc::core_deck h.spice n.spice {vss z x clk2 clk1b clk1 vref1} 1.8 0.4 10.0]
+    regexp -line -inline {^XDUT .*$} $deck
+} -result {{XDUT 0 z x clk2 clk1b clk1 vref1 rc_core}}
+
+test rc-deck-extra-port {a port the bench does not drive fails} -body {
+    rc::core_deck h.spice n.spice {vref1 clk1 clk1b clk2 x z vss vsubs} 1.8 0.4 10.0
+} -returnCodes error -result {rc_core has a port vsubs that the bench does not drive}
+
+test rc-deck-missing-port {a missing port fails} -body {
+    rc::core_deck h.spice n.spice {vref1 clk1 clk2 x z vss} 1.8 0.4 10.0
+} -returnCodes error -result {rc_core has no port clk1b}
+
+# ------------------------------------------------------------------
+# sizing file
+# ------------------------------------------------------------------
+
+test rc-sizing-missing {a missing sizing file fails} -body {
+    rc::load_sizing [file join $scratch params.tcl]
+} -returnCodes error -match glob -result {sizing file * is missing, run make sizing first}
+
+test rc-sizing-key-missing {a sizing file without a key fails} -body {
+    set path [file join $scratch partial.tcl]
+    set channel [open $path w]
+    puts $channel {set ::sizing_params [dict create rd_model m rd_unit_w_um 1.41]}
+    close $channel
+    rc::load_sizing $path
+} -returnCodes error -match glob -result {sizing file * has no key rd_unit_l_um}
+
+test rc-driver-no-sizing {the driver exits non-zero without a sizing file} -body {
+    set folder [file join $scratch no_sizing]
+    file mkdir $folder
+    set env(SIGNOFF_HEADER) [file join $folder header.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases units_schematic.spice]
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_VDD) 1.8
+    set status [catch {exec sh -c {cd "$1" && exec tclsh "$2"} sh $folder $driver} message]
+    list $status [string match "*sizing file*build/sizing/params.tcl is missing*" $message]
+} -cleanup {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        unset -nocomplain env($name)
+    }
+} -result {1 1}
+
+# ------------------------------------------------------------------
+# expected discharge time
+# ------------------------------------------------------------------
+
+# Counts come from sizing, never from the netlist
+test rc-expected-counts {expected time uses the sized counts} -body {
+    set sizing {rd_units 1 cd_units 16 vref1_v 0.4 vref2_v 0.2}
+    format %.4f [rc::expected_ns $sizing 7264.39 62.0498]
+} -result 4.9990
+
+# Hand calculation from the model expressions at tt and 25 C.
+#   R  = 2000 (4.885 - 0.0592) / (1.41 - 0.056)      body 7128.21 ohm
+#      + 2 x 188.2 / ((1.41 - 0.056) + 1.41)        heads 136.18 ohm
+#      = 7264.39 ohm
+#   C  = 2 fF/um2 x (5.42 + 0.15)^2 = 62.0498 fF
+#   Td = 7264.39 x 16 x 62.0498 fF x ln 2 = 4.9990 ns
+test rc-expected-hand {simulated units give the hand-calculated Td} -constraints ngspice -body {
+    set folder [file join $scratch units]
+    file mkdir $folder
+    rc::spiceinit $folder
+    write_header [file join $folder header.spice]
+    set rd {model sky130_fd_pr__res_xhigh_po_1p41 w_um 1.41 l_um 4.885}
+    set cd {w_um 5.42 l_um 5.42}
+    set values [rc::unit_values $folder [file join $folder header.spice] $rd $cd]
+    set sizing {rd_units 1 cd_units 16 vref1_v 0.4 vref2_v 0.2}
+    set expected [rc::expected_ns $sizing [dict get $values r_ohm] [dict get $values c_ff]]
+    list [format %.4f $expected] [expr {abs($expected / 4.9990 - 1.0) < 1e-3}]
+} -result {4.9990 1}
+
+cleanupTests
+file delete -force $scratch
