@@ -32,17 +32,23 @@ $(PARAMS) &: sizing/sizing.tcl
 
 layouts: $(LAYOUTS)
 
+# Magic exits 0 when its script fails and then reads the console, so the
+# old GDS is removed first, stdin is closed and the log is searched for errors.
 build/gds/%.gds: layout/%.tcl $(LIBRARY) $(PARAMS)
 	@mkdir -p build/gds build/mag
-	$(MAGIC) layout/$*.tcl > build/mag/$*.out 2>&1 || (tail -20 build/mag/$*.out; exit 1)
+	@rm -f $@
+	$(MAGIC) layout/$*.tcl < /dev/null > build/mag/$*.out 2>&1 || (tail -20 build/mag/$*.out; rm -f $@; exit 1)
+	@if grep -n -i -w error build/mag/$*.out; then \
+	    echo "layout $*: Magic reported an error, see build/mag/$*.out"; rm -f $@; exit 1; fi
 	@test -s $@ || (echo "layout $* wrote no GDS"; tail -20 build/mag/$*.out; exit 1)
 
 # ------------------------------------------------------------------
 # benches at the typical corner
 # ------------------------------------------------------------------
 
+# A missed row is printed as a miss, and only a run that gave no figure fails
 rc: layouts
-	signoff sim signoff/rcdd_dac.toml rc --corner tt
+	$(TCLSH) benches/sim_tt.tcl signoff/rcdd_dac.toml rc
 
 # ------------------------------------------------------------------
 # tests and sign-off

@@ -1,0 +1,78 @@
+# ------------------------------------------------------------------
+# layout_build.test  make rule of the layout scripts
+# ------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] layout_build_[pid]]
+
+# ------------------------------------------------------------------
+# scratch copy
+# ------------------------------------------------------------------
+
+# The copy holds what the layout rule reads, with the sizing output
+# newer than its script so that make does not run sizing again.
+proc copy_project {folder} {
+    global root
+    file delete -force $folder
+    file mkdir $folder
+    foreach name {Makefile lib layout sizing} {
+        file copy [file join $root $name] [file join $folder $name]
+    }
+    set params [file join $root build sizing]
+    if {![file exists [file join $params params.tcl]]} {
+        error "no build/sizing/params.tcl in $root, run make sizing first"
+    }
+    file mkdir [file join $folder build]
+    file copy $params [file join $folder build sizing]
+    set now [clock seconds]
+    foreach name {params.tcl params.spice} {
+        file mtime [file join $folder build sizing $name] $now
+    }
+}
+
+proc make_gds {folder cell} {
+    set status [catch {exec make -C $folder build/gds/$cell.gds 2>@1} output]
+    return [list $status $output]
+}
+
+proc replace_in {path old new} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string first $old $text] < 0} {
+        error "'$old' is not in $path"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $old $new] $text]
+    close $channel
+}
+
+testConstraint magic [expr {[auto_execok magic] ne "" && [auto_execok make] ne ""}]
+
+# ------------------------------------------------------------------
+# tests
+# ------------------------------------------------------------------
+
+test layout-build-clean {an unchanged script writes its GDS} -constraints magic -setup {
+    copy_project $scratch
+} -body {
+    lassign [make_gds $scratch prim_res_rd] status output
+    list $status [file size [file join $scratch build gds prim_res_rd.gds]]
+} -match glob -result {0 [1-9]*}
+
+# A Tcl error leaves Magic at its console with exit status 0, and the GDS
+# of the run before must not stand in for the failed one.
+test layout-build-error {a failing script fails make and leaves no GDS} -constraints magic -body {
+    replace_in [file join $scratch layout prim_res_rd.tcl] "-units   1" "-units   0"
+    lassign [make_gds $scratch prim_res_rd] status output
+    list $status [file exists [file join $scratch build gds prim_res_rd.gds]] \
+        [regexp {units must be a positive integer} $output] \
+        [regexp {layout prim_res_rd: Magic reported an error} $output]
+} -cleanup {
+    file delete -force $scratch
+} -result {1 0 1 1}
+
+cleanupTests
