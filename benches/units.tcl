@@ -13,6 +13,13 @@ namespace eval units {
         meg 1e6  mil 25.4e-6  t 1e12  g 1e9  k 1e3
         m 1e-3  u 1e-6  n 1e-9  p 1e-12  f 1e-15
     }
+
+    # Element letters understood, with the fewest fields each can have.
+    # Magic writes x, m, r, c, d, q and v, and the project's own
+    # netlists add l and i. Any other letter fails.
+    variable elements {
+        x 2  m 6  r 4  c 4  l 4  d 4  q 4  v 3  i 3
+    }
 }
 
 # ------------------------------------------------------------------
@@ -77,6 +84,21 @@ proc units::parse {text {source netlist}} {
                             set scale [number $value "$source line $number: scale"]
                         }
                     }
+                }
+                .end {
+                    # ngspice drops .end in an included file and reads on,
+                    # so the lines after it are parsed and counted as well.
+                    if {$current ne ""} {
+                        error "units: $source line $number: .end inside $current"
+                    }
+                }
+                .param - .global {}
+                .include - .inc - .lib {
+                    error "units: $source line $number: $word is not followed,\
+                        units in the file it names would go uncounted"
+                }
+                default {
+                    error "units: $source line $number: unknown card $word"
                 }
             }
             continue
@@ -172,10 +194,13 @@ proc units::tokens {line} {
 # Parses one element line. Subcircuit instances become devices, and the
 # other kinds are only checked for length.
 proc units::element {line number source} {
+    variable elements
     set fields [tokens $line]
     set kind [string tolower [string index [lindex $fields 0] 0]]
-    set minimum [dict create r 4 c 4 l 4 d 4 v 3 i 3 q 4 m 6 x 2]
-    if {[dict exists $minimum $kind] && [llength $fields] < [dict get $minimum $kind]} {
+    if {![dict exists $elements $kind]} {
+        error "units: $source line $number: unknown card [lindex $fields 0]"
+    }
+    if {[llength $fields] < [dict get $elements $kind]} {
         error "units: $source line $number: device line cut short: $line"
     }
     if {$kind ne "x"} {

@@ -14,7 +14,6 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file mkdir $scratch
 
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-testConstraint ngspice [expr {[auto_execok ngspice] ne "" && [file isdirectory $pdk/sky130A]}]
 
 # ------------------------------------------------------------------
 # helpers
@@ -76,6 +75,84 @@ proc write_header {path} {
     puts $channel ".include $models/rescap/res_typical__cap_typical.spice"
     puts $channel ".temp 25"
     close $channel
+}
+
+# A missing simulator or kit fails the simulation tests instead of
+# skipping them.
+proc require_ngspice {} {
+    global pdk
+    if {[auto_execok ngspice] eq "" || ![file isdirectory $pdk/sky130A]} {
+        error "ngspice and $pdk/sky130A are needed for this test"
+    }
+}
+
+# Sizing file as make sizing writes it, with the keys the driver reads
+proc write_sizing {folder} {
+    file mkdir [file join $folder build sizing]
+    set channel [open [file join $folder build sizing params.tcl] w]
+    puts $channel "set ::sizing_params \[dict create \\"
+    foreach {key value} {
+        rd_model      sky130_fd_pr__res_xhigh_po_1p41
+        rd_unit_w_um  1.41
+        rd_unit_l_um  4.885
+        rd_units      1
+        cd_unit_w_um  5.42
+        cd_unit_l_um  5.42
+        cd_units      16
+        vref1_v       0.4
+        vref2_v       0.2
+        ts_ns         10.0
+    } {
+        puts $channel [format "    %-14s %s \\" $key $value]
+    }
+    puts $channel "\]"
+    close $channel
+}
+
+# Stand-in for ngspice that prints text and exits with status
+proc write_stub {folder text status} {
+    file mkdir [file join $folder bin]
+    set path [file join $folder bin ngspice]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh"
+    puts $channel "cat <<'EOF'\n$text\nEOF"
+    puts $channel "exit $status"
+    close $channel
+    file attributes $path -permissions 0755
+}
+
+# Runs the driver in folder as signoff does, with bin first on PATH,
+# and returns its output followed by its exit status.
+proc run_driver {folder netlist} {
+    global driver env
+    write_sizing $folder
+    write_header [file join $folder header.spice]
+    set env(SIGNOFF_HEADER) [file join $folder header.spice]
+    set env(SIGNOFF_NETLIST) $netlist
+    set env(SIGNOFF_DIR) [file join $folder out]
+    set env(SIGNOFF_VDD) 1.8
+    try {
+        return [exec sh -c {cd "$1" && PATH="$1/bin:$PATH" tclsh "$2" 2>&1; echo "exit $?"} \
+            sh $folder $driver]
+    } finally {
+        foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+            unset -nocomplain env($name)
+        }
+    }
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)$" $output -> value]} {
+        error "the driver printed no $name:\n$output"
+    }
+    return $value
 }
 
 # ------------------------------------------------------------------
@@ -214,7 +291,8 @@ test rc-expected-counts {expected time uses the sized counts} -body {
 #      = 7264.39 ohm
 #   C  = 2 fF/um2 x (5.42 + 0.15)^2 = 62.0498 fF
 #   Td = 7264.39 x 16 x 62.0498 fF x ln 2 = 4.9990 ns
-test rc-expected-hand {simulated units give the hand-calculated Td} -constraints ngspice -body {
+test rc-expected-hand {simulated units give the hand-calculated Td} -body {
+    require_ngspice
     set folder [file join $scratch units]
     file mkdir $folder
     rc::spiceinit $folder
@@ -226,6 +304,60 @@ test rc-expected-hand {simulated units give the hand-calculated Td} -constraints
     set expected [rc::expected_ns $sizing [dict get $values r_ohm] [dict get $values c_ff]]
     list [format %.4f $expected] [expr {abs($expected / 4.9990 - 1.0) < 1e-3}]
 } -result {4.9990 1}
+
+# ------------------------------------------------------------------
+# whole driver
+# ------------------------------------------------------------------
+
+# The netlist draws 8 C_d units and the sizing file asks for 16. The
+# expected time is the hand value of rc-expected-hand for 16 units
+#   Td = 7264.39 ohm x 16 x 62.0498 fF x ln 2 = 4.9990 ns
+# and the 8 units found are only reported.
+test rc-driver-sized-counts {the driver takes the counts from the sizing file} -body {
+    require_ngspice
+    set folder [file join $scratch sized_counts]
+    set output [run_driver $folder [file join $cases units_cd_eight.spice]]
+    set expected [figure $output expected_ns]
+    list [lindex $output end] [format %.4f $expected] [expr {abs($expected / 4.9990 - 1.0) < 1e-3}] \
+        [figure $output cd_units_found] [figure $output rd_units_found]
+} -result {0 4.9990 1 8 1}
+
+test rc-driver-ngspice-status {an ngspice that exits non-zero fails the bench} -body {
+    set folder [file join $scratch ngspice_status]
+    write_stub $folder "r_unit_ohm = 7264.39\nc_unit_ff = 62.0498" 1
+    set output [run_driver $folder [file join $cases units_schematic.spice]]
+    list [lindex $output end] \
+        [string match "*rc: ngspice failed on */rc_units.sp, see */rc_units.log*" $output]
+} -result {1 1}
+
+# ngspice exits 0 after an error in its control block
+test rc-driver-ngspice-error-line {an error line from an ngspice that exits 0 fails the bench} -body {
+    set folder [file join $scratch ngspice_error_line]
+    write_stub $folder "r_unit_ohm = 7264.39\nError: no such vector vc#branch\nc_unit_ff = 62.0498" 0
+    set output [run_driver $folder [file join $cases units_schematic.spice]]
+    list [lindex $output end] \
+        [string match "*rc: ngspice reported 'Error: no such vector vc#branch' on */rc_units.sp*" $output]
+} -result {1 1}
+
+# ngspice prints "Error: unknown subckt" and exits 1
+test rc-driver-unknown-subckt {a switch of a missing subcircuit fails the bench} -body {
+    require_ngspice
+    set folder [file join $scratch unknown_subckt]
+    set output [run_driver $folder [file join $cases units_unknown_subckt.spice]]
+    list [lindex $output end] \
+        [string match "*rc: ngspice failed on */rc_core.sp, see */rc_core.log*" $output] \
+        [regexp -line {^Error: unknown subckt: xdut.xs3 } [read_text [file join $folder out rc_core.log]]]
+} -result {1 1 1}
+
+# ngspice prints "could not find a valid modelname" and exits 1
+test rc-driver-unknown-model {a MOSFET of a missing model fails the bench} -body {
+    require_ngspice
+    set folder [file join $scratch unknown_model]
+    set output [run_driver $folder [file join $cases units_unknown_model.spice]]
+    list [lindex $output end] \
+        [string match "*rc: ngspice failed on */rc_core.sp, see */rc_core.log*" $output] \
+        [regexp {could not find a valid modelname} [read_text [file join $folder out rc_core.log]]]
+} -result {1 1 1}
 
 cleanupTests
 file delete -force $scratch

@@ -172,4 +172,59 @@ test units-port-count {an instance with too few nodes for its subcircuit fails} 
     units::parse ".subckt unit a b\n.ends\n.subckt rc_core x vss\nXu x unit\n.ends"
 } -returnCodes error -result {units: netlist line 4: xu has 1 nodes, unit has 2 ports}
 
+# ------------------------------------------------------------------
+# cards
+# ------------------------------------------------------------------
+
+test units-cards {every understood card parses, and units past .end count} -body {
+    set netlist [load_case units_cards.spice]
+    list [dict get [rd_of $netlist] count] [dict get [cd_of $netlist] count]
+} -result {1 3}
+
+test units-cd-eight {the driver case holds 8 C_d units} -body {
+    set netlist [load_case units_cd_eight.spice]
+    list [dict get [rd_of $netlist] count] [dict get [cd_of $netlist] count]
+} -result {1 8}
+
+test units-missing-model {a switch of a missing model still parses} -body {
+    list [dict get [cd_of [load_case units_unknown_subckt.spice]] count] \
+        [dict get [cd_of [load_case units_unknown_model.spice]] count]
+} -result {16 16}
+
+# The garbled line and the include both hide C_d units
+test units-garbled {a garbled line fails with its line number} -body {
+    cd_of [load_case units_garbled.spice]
+} -returnCodes error -match glob -result {units: * line 7: unknown card %%garbled}
+
+test units-include {an include fails with its line number} -body {
+    cd_of [load_case units_include.spice]
+} -returnCodes error -match glob \
+    -result {units: * line 8: .include is not followed, units in the file it names would go uncounted}
+
+test units-include-short {the short form of include fails} -body {
+    units::parse ".subckt rc_core x vss\n.inc more.spice\n.ends"
+} -returnCodes error \
+    -result {units: netlist line 2: .inc is not followed, units in the file it names would go uncounted}
+
+test units-lib {a library section fails with its line number} -body {
+    load_case units_lib.spice
+} -returnCodes error -match glob \
+    -result {units: * line 5: .lib is not followed, units in the file it names would go uncounted}
+
+test units-unknown-element {an element letter outside the list fails} -body {
+    load_case units_unknown_element.spice
+} -returnCodes error -match glob -result {units: * line 8: unknown card E1}
+
+test units-unknown-dot {a control block fails at its first card} -body {
+    load_case units_unknown_dot.spice
+} -returnCodes error -match glob -result {units: * line 10: unknown card .control}
+
+test units-end-inside {an .end inside a subcircuit fails} -body {
+    units::parse ".subckt rc_core x vss\nXC1 x vss sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42\n.end\n.ends"
+} -returnCodes error -result {units: netlist line 3: .end inside rc_core}
+
+test units-continued-garbled {a garbled card with a continuation fails at its first line} -body {
+    units::parse ".subckt rc_core x vss\n\n#XC1 x vss\n+ sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42\n.ends"
+} -returnCodes error -result {units: netlist line 3: unknown card #XC1}
+
 cleanupTests
