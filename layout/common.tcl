@@ -16,8 +16,9 @@ if {![file exists $::sizing_file]} {
 }
 source $::sizing_file
 source [file join $::root lib rules_sky130.tcl]
+source [file join $::root lib draw.tcl]
 foreach primitive [lsort [glob -nocomplain [file join $::root lib *.tcl]]] {
-    if {[file tail $primitive] ne "rules_sky130.tcl"} {
+    if {[file tail $primitive] ni {rules_sky130.tcl draw.tcl}} {
         source $primitive
     }
 }

@@ -12,9 +12,9 @@ set nmos [list w  [dict get $sizing_params s2_w_um] \
 set switch [switch_draw s2 0 0 -nmos $nmos]
 
 # ports
-switch_label [dict get $switch a]      A
-switch_label [dict get $switch b]      B
-switch_label [dict get $switch gate_n] G
-switch_label [dict get $switch vss]    VSS
+draw::port [dict get $switch a]      A
+draw::port [dict get $switch b]      B
+draw::port [dict get $switch gate_n] G
+draw::port [dict get $switch vss]    VSS
 
 layout_finish prim_sw_s2

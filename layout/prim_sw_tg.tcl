@@ -12,11 +12,11 @@ set switch [switch_draw tg 0 0 \
     -pmos [list w 4 l $length nf 2]]
 
 # ports
-switch_label [dict get $switch a]      A
-switch_label [dict get $switch b]      B
-switch_label [dict get $switch gate_n] GN
-switch_label [dict get $switch gate_p] GP
-switch_label [dict get $switch vdd]    VDD
-switch_label [dict get $switch vss]    VSS
+draw::port [dict get $switch a]      A
+draw::port [dict get $switch b]      B
+draw::port [dict get $switch gate_n] GN
+draw::port [dict get $switch gate_p] GP
+draw::port [dict get $switch vdd]    VDD
+draw::port [dict get $switch vss]    VSS
 
 layout_finish prim_sw_tg

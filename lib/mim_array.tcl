@@ -2,32 +2,19 @@
 # mim_array.tcl  cap_mim_m3_1 unit array with dummy ring
 # ------------------------------------------------------------------
 
+# overlaps and ring strap limits
 namespace eval mim_array {
-    # Unit geometry of the kit generator, from the capm lower-left corner.
-    # The generator always draws its own bottom-plate via3 strip 1.16 um to
-    # the right of capm, so the column pitch must leave room for it.
-    variable plate_inset    0.195
-    variable met3_overhang  0.20
-    variable strip_x1       1.16
-    variable strip_x2       1.64
-    variable strip_overhang 0.14
-    variable met3_right     1.66
+    variable overlap        0.1
+    variable ring_via_half  1.0
+    variable ring_tie_half  0.5
 }
 
 # ------------------------------------------------------------------
 # planning (pure Tcl)
 # ------------------------------------------------------------------
 
-proc mim_array::snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc mim_array::box {x1 y1 x2 y2} {
-    return [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
-}
-
-# Orders the nets of a map bottom-up and checks that every column holds
-# the first net below the second, which is what the two buses can reach.
+# Nets bottom-up, first net below second in every column, because each
+# bus can only reach the row next to it.
 proc mim_array::nets {map rows cols} {
     if {[llength $map] != $rows} {
         error "mim_array: map has [llength $map] rows, expected $rows"
@@ -64,12 +51,16 @@ proc mim_array::nets {map rows cols} {
 }
 
 proc mim_array::plan {x y options} {
-    variable plate_inset
-    variable met3_overhang
-    variable strip_x1
-    variable strip_x2
-    variable strip_overhang
-    variable met3_right
+    variable overlap
+    variable ring_via_half
+    variable ring_tie_half
+
+    set plate_inset    [draw::rule mimgen.plate_inset]
+    set met3_overhang  [draw::rule mimgen.met3_overhang]
+    set met3_right     [draw::rule mimgen.met3_right]
+    set strip_x1       [draw::rule mimgen.strip_x1]
+    set strip_x2       [draw::rule mimgen.strip_x2]
+    set strip_overhang [draw::rule mimgen.strip_overhang]
 
     set w      [dict get $options w]
     set l      [dict get $options l]
@@ -80,8 +71,8 @@ proc mim_array::plan {x y options} {
     set frame  [dict get $options frame]
     set cover  [dict get $options cover]
     set bus    [dict get $options bus]
-    set rules  $::rules
 
+    # parameter checks
     foreach key {rows cols} {
         set value [dict get $options $key]
         if {![string is integer -strict $value] || $value < 1} {
@@ -90,7 +81,7 @@ proc mim_array::plan {x y options} {
     }
     foreach key {w l} {
         set value [dict get $options $key]
-        if {![string is double -strict $value] || $value < [dict get $rules capm.width]} {
+        if {![string is double -strict $value] || $value < [draw::rule capm.width]} {
             error "mim_array: $key must be at least capm.width, got '$value'"
         }
     }
@@ -100,36 +91,38 @@ proc mim_array::plan {x y options} {
     }
     set nets [nets $map $rows $cols]
 
-    # The column gap must clear the unit's own via3 strip. The row gap holds
-    # one bus clear of the strip ends.
-    set m4_space [dict get $rules met4.space]
-    set min_gap_x [expr {$strip_x2 + [dict get $rules capm.via3_space]}]
-    set min_gap_y [expr {2 * ($strip_overhang + $m4_space) + $bus}]
+    # The generator always draws its own bottom-plate via3 strip to the
+    # right of capm, so the column gap must clear that strip. The row gap
+    # holds one bus clear of the strip ends.
+    set metal4_space [draw::rule met4.space]
+    set min_gap_x [expr {$strip_x2 + [draw::rule capm.via3_space]}]
+    set min_gap_y [expr {2 * ($strip_overhang + $metal4_space) + $bus}]
     if {$gap_x < $min_gap_x - 1e-9} {
-        error "mim_array: gap_x $gap_x is below [snap $min_gap_x]"
+        error "mim_array: gap_x $gap_x is below [draw::snap $min_gap_x]"
     }
     if {$gap_y < $min_gap_y - 1e-9} {
-        error "mim_array: gap_y $gap_y is below [snap $min_gap_y]"
+        error "mim_array: gap_y $gap_y is below [draw::snap $min_gap_y]"
     }
 
+    # contact and strap width
     if {![string is double -strict $cover] || $cover < 0 || $cover > 100} {
         error "mim_array: cover must be a percentage, got '$cover'"
     }
-    set contact [expr {max([dict get $rules mimcc.size], ($w - 2 * $plate_inset - 0.01) * $cover / 100.0)}]
-    set half_plate [snap [expr {$contact / 2.0 + [dict get $rules mimcc.met4_enclosure_end]}]]
+    set contact_inset [draw::rule mimgen.contact_inset]
+    set contact [expr {max([draw::rule mimcc.size], ($w - 2 * $contact_inset) * $cover / 100.0)}]
+    set half_plate [draw::snap [expr {$contact / 2.0 + [draw::rule mimcc.met4_enclosure_end]}]]
 
-    set pitch_x [snap [expr {$w + $gap_x}]]
-    set pitch_y [snap [expr {$l + $gap_y}]]
-    set base_x  [snap [expr {$x + $frame + $met3_overhang}]]
-    set base_y  [snap [expr {$y + $frame + $met3_overhang}]]
-
-    # grid with the ring at index -1 and rows or cols
+    # unit grid and ring
+    set pitch_x [draw::snap [expr {$w + $gap_x}]]
+    set pitch_y [draw::snap [expr {$l + $gap_y}]]
+    set base_x  [draw::snap [expr {$x + $frame + $met3_overhang}]]
+    set base_y  [draw::snap [expr {$y + $frame + $met3_overhang}]]
     set units {}
     set corners [dict create]
     for {set row -1} {$row <= $rows} {incr row} {
         for {set col -1} {$col <= $cols} {incr col} {
-            set x0 [snap [expr {$base_x + ($col + 1) * $pitch_x}]]
-            set y0 [snap [expr {$base_y + ($row + 1) * $pitch_y}]]
+            set x0 [draw::snap [expr {$base_x + ($col + 1) * $pitch_x}]]
+            set y0 [draw::snap [expr {$base_y + ($row + 1) * $pitch_y}]]
             dict set corners $row,$col [list $x0 $y0]
             if {$row < 0 || $row >= $rows || $col < 0 || $col >= $cols} {
                 set net ""
@@ -139,10 +132,9 @@ proc mim_array::plan {x y options} {
             lappend units [list $row $col $x0 $y0 $net]
         }
     }
-
     lassign [dict get $corners $rows,$cols] last_x last_y
-    set x2 [snap [expr {$last_x + $w + $met3_right + $frame}]]
-    set y2 [snap [expr {$last_y + $l + $met3_overhang + $frame}]]
+    set x2 [draw::snap [expr {$last_x + $w + $met3_right + $frame}]]
+    set y2 [draw::snap [expr {$last_y + $l + $met3_overhang + $frame}]]
 
     set rects {}
 
@@ -150,70 +142,75 @@ proc mim_array::plan {x y options} {
     lassign [dict get $corners -1,-1] first_x
     for {set row -1} {$row <= $rows} {incr row} {
         lassign [dict get $corners $row,-1] x0 y0
-        lappend rects [list metal3 {*}[box [expr {$first_x - $met3_overhang}] \
+        lappend rects [list metal3 {*}[draw::box [expr {$first_x - $met3_overhang}] \
             [expr {$y0 - $met3_overhang}] [expr {$last_x + $w + $met3_right}] \
             [expr {$y0 + $l + $met3_overhang}]]]
     }
 
     # bottom-plate frame
-    set inner_x1 [expr {$x + $frame + 0.1}]
-    set inner_x2 [expr {$x2 - $frame - 0.1}]
-    set inner_y1 [expr {$y + $frame + 0.1}]
-    set inner_y2 [expr {$y2 - $frame - 0.1}]
+    set inner_x1 [expr {$x + $frame + $overlap}]
+    set inner_x2 [expr {$x2 - $frame - $overlap}]
+    set inner_y1 [expr {$y + $frame + $overlap}]
+    set inner_y2 [expr {$y2 - $frame - $overlap}]
     set frame_boxes [list \
-        [box $x $y $x2 $inner_y1] \
-        [box $x $inner_y2 $x2 $y2] \
-        [box $x $y $inner_x1 $y2] \
-        [box $inner_x2 $y $x2 $y2]]
+        [draw::box $x $y $x2 $inner_y1] \
+        [draw::box $x $inner_y2 $x2 $y2] \
+        [draw::box $x $y $inner_x1 $y2] \
+        [draw::box $inner_x2 $y $x2 $y2]]
     foreach side $frame_boxes {
         lappend rects [list metal3 {*}$side]
     }
 
     # dummy ring, plates shorted
-    set via [dict get $rules via3.size]
-    set via_gap [dict get $rules capm.via3_space]
-    set m4_enclosure [dict get $rules via3.met4_enclosure]
+    set via [draw::rule via3.size]
+    set via_gap [draw::rule capm.via3_space]
+    set metal4_enclosure [draw::rule via3.met4_enclosure]
     foreach unit $units {
         lassign $unit row col x0 y0 net
         if {$net ne ""} {
             continue
         }
-        set cx [expr {$x0 + $w / 2.0}]
-        set cy [expr {$y0 + $l / 2.0}]
-        set half [expr {min(1.0, $w / 2.0 - $plate_inset)}]
+        set centre_x [expr {$x0 + $w / 2.0}]
+        set centre_y [expr {$y0 + $l / 2.0}]
+        set half_width [expr {min($ring_via_half, $w / 2.0 - $plate_inset)}]
         if {$col < 0 || $col >= $cols} {
-            set half_y [expr {min(0.5, $l / 2.0 - $plate_inset)}]
-            lappend rects [list metal4 {*}[box $cx [expr {$cy - $half_y}] \
-                [expr {$x0 + $w + $strip_x1 + 0.1}] [expr {$cy + $half_y}]]]
+            set half_height [expr {min($ring_tie_half, $l / 2.0 - $plate_inset)}]
+            lappend rects [list metal4 {*}[draw::box $centre_x [expr {$centre_y - $half_height}] \
+                [expr {$x0 + $w + $strip_x1 + $overlap}] [expr {$centre_y + $half_height}]]]
         } elseif {$row < 0} {
             set via_y2 [expr {$y0 - $via_gap}]
             set via_y1 [expr {$via_y2 - $via}]
-            lappend rects [list via3 {*}[box [expr {$cx - $half}] $via_y1 [expr {$cx + $half}] $via_y2]]
-            lappend rects [list metal4 {*}[box [expr {$cx - $half - $m4_enclosure}] \
-                [expr {$via_y1 - $m4_enclosure}] [expr {$cx + $half + $m4_enclosure}] \
-                [expr {$y0 + $plate_inset + 0.1}]]]
+            lappend rects [list via3 {*}[draw::box [expr {$centre_x - $half_width}] $via_y1 \
+                [expr {$centre_x + $half_width}] $via_y2]]
+            lappend rects [list metal4 {*}[draw::box \
+                [expr {$centre_x - $half_width - $metal4_enclosure}] \
+                [expr {$via_y1 - $metal4_enclosure}] \
+                [expr {$centre_x + $half_width + $metal4_enclosure}] \
+                [expr {$y0 + $plate_inset + $overlap}]]]
         } else {
             set via_y1 [expr {$y0 + $l + $via_gap}]
             set via_y2 [expr {$via_y1 + $via}]
-            lappend rects [list via3 {*}[box [expr {$cx - $half}] $via_y1 [expr {$cx + $half}] $via_y2]]
-            lappend rects [list metal4 {*}[box [expr {$cx - $half - $m4_enclosure}] \
-                [expr {$y0 + $l - $plate_inset - 0.1}] [expr {$cx + $half + $m4_enclosure}] \
-                [expr {$via_y2 + $m4_enclosure}]]]
+            lappend rects [list via3 {*}[draw::box [expr {$centre_x - $half_width}] $via_y1 \
+                [expr {$centre_x + $half_width}] $via_y2]]
+            lappend rects [list metal4 {*}[draw::box \
+                [expr {$centre_x - $half_width - $metal4_enclosure}] \
+                [expr {$y0 + $l - $plate_inset - $overlap}] \
+                [expr {$centre_x + $half_width + $metal4_enclosure}] \
+                [expr {$via_y2 + $metal4_enclosure}]]]
         }
     }
 
-    # bridges between stacked units of one net
-    set half_strap $half_plate
+    # bridges between stacked units
     for {set row 0} {$row < $rows - 1} {incr row} {
         for {set col 0} {$col < $cols} {incr col} {
             if {[lindex $map $row $col] ne [lindex $map [expr {$row + 1}] $col]} {
                 continue
             }
             lassign [dict get $corners $row,$col] x0 y0
-            set cx [expr {$x0 + $w / 2.0}]
-            lappend rects [list metal4 {*}[box [expr {$cx - $half_strap}] \
-                [expr {$y0 + $l - $plate_inset - 0.1}] [expr {$cx + $half_strap}] \
-                [expr {$y0 + $pitch_y + $plate_inset + 0.1}]]]
+            set centre_x [expr {$x0 + $w / 2.0}]
+            lappend rects [list metal4 {*}[draw::box [expr {$centre_x - $half_plate}] \
+                [expr {$y0 + $l - $plate_inset - $overlap}] [expr {$centre_x + $half_plate}] \
+                [expr {$y0 + $pitch_y + $plate_inset + $overlap}]]]
         }
     }
 
@@ -237,7 +234,7 @@ proc mim_array::plan {x y options} {
         lassign [dict get $corners $row,[lindex $columns end]] last_x
         set exit_col [lindex $columns [expr {([llength $columns] - 1) / 2}]]
         lassign [dict get $corners $row,$exit_col] exit_x
-        set exit_x2 [expr {$exit_x + $w + $strip_x1 - $m4_space}]
+        set exit_x2 [expr {$exit_x + $w + $strip_x1 - $metal4_space}]
         set exit_x1 [expr {$exit_x2 - $bus}]
         if {$side eq "bottom"} {
             set bus_y [expr {$y0 - $gap_y / 2.0}]
@@ -246,121 +243,93 @@ proc mim_array::plan {x y options} {
         }
         set bus_x1 [expr {$first_x + $w / 2.0 - $half_plate}]
         set bus_x2 [expr {max($last_x + $w / 2.0 + $half_plate, $exit_x2)}]
-        lappend rects [list metal4 {*}[box $bus_x1 [expr {$bus_y - $bus / 2.0}] \
+        lappend rects [list metal4 {*}[draw::box $bus_x1 [expr {$bus_y - $bus / 2.0}] \
             $bus_x2 [expr {$bus_y + $bus / 2.0}]]]
 
         foreach col $columns {
             lassign [dict get $corners $row,$col] x0
-            set cx [expr {$x0 + $w / 2.0}]
+            set centre_x [expr {$x0 + $w / 2.0}]
             if {$side eq "bottom"} {
-                set stub [box [expr {$cx - $half_strap}] $bus_y [expr {$cx + $half_strap}] \
-                    [expr {$y0 + $plate_inset + 0.1}]]
+                set stub [draw::box [expr {$centre_x - $half_plate}] $bus_y \
+                    [expr {$centre_x + $half_plate}] [expr {$y0 + $plate_inset + $overlap}]]
             } else {
-                set stub [box [expr {$cx - $half_strap}] [expr {$y0 + $l - $plate_inset - 0.1}] \
-                    [expr {$cx + $half_strap}] $bus_y]
+                set stub [draw::box [expr {$centre_x - $half_plate}] \
+                    [expr {$y0 + $l - $plate_inset - $overlap}] [expr {$centre_x + $half_plate}] $bus_y]
             }
             lappend rects [list metal4 {*}$stub]
         }
 
         if {$side eq "bottom"} {
-            set exit [box $exit_x1 $y $exit_x2 $bus_y]
-            set terminal [box $exit_x1 $y $exit_x2 [expr {$y + $frame}]]
+            set exit [draw::box $exit_x1 $y $exit_x2 $bus_y]
+            set terminal [draw::box $exit_x1 $y $exit_x2 [expr {$y + $frame}]]
         } else {
-            set exit [box $exit_x1 $bus_y $exit_x2 $y2]
-            set terminal [box $exit_x1 [expr {$y2 - $frame}] $exit_x2 $y2]
+            set exit [draw::box $exit_x1 $bus_y $exit_x2 $y2]
+            set terminal [draw::box $exit_x1 [expr {$y2 - $frame}] $exit_x2 $y2]
         }
         lappend rects [list metal4 {*}$exit]
         dict set tops $net [dict create layer metal4 box $terminal side $side]
     }
 
     return [dict create rects $rects units $units nets $nets tops $tops cover $cover \
-        frame $frame_boxes bbox [box $x $y $x2 $y2]]
+        frame $frame_boxes bbox [draw::box $x $y $x2 $y2]]
 }
 
 # ------------------------------------------------------------------
 # mim_array
 # ------------------------------------------------------------------
 
-# Draws rows x cols cap_mim_m3_1 units at (x, y) in the current cell inside
-# a ring of dummy units. Every bottom plate (met3) joins one met3 frame.
-# Dummy top plates are tied to that frame, so the dummies drop out of LVS.
-# Top plates are joined on met4 and leave the array through a column gap,
-# the first net of the map at the bottom edge and the second at the top.
-#
-# Options: -w -l (unit capm size) -rows -cols
-#          -map (list of rows, bottom row first, each a list of net names;
-#                default all "top"; at most two nets, first below second
-#                in every column)
-#          -gap_x -gap_y (capm to capm) -frame (met3 frame width)
-#          -cover (capm contact width in percent, 0 for the narrowest)
-#          -bus (met4 width) -name (instance prefix)
-#          -labels {NET LABEL ... bottom LABEL}
-#
-# Returns a dict, terminals as {layer LAYER box {x1 y1 x2 y2}} in um:
-#   tops      dict of map net -> metal4 exit at the array edge (with side)
-#   bottom    metal3 frame, left side (full height)
-#   frame     the four metal3 frame boxes (bottom, top, left, right)
-#   nets      top-plate nets, bottom exit first
-#   bbox      {x1 y1 x2 y2} of everything drawn
+# array in the edit cell
 proc mim_array {x y args} {
-    set options [dict merge [dict create -w 5.42 -l 5.42 -rows 1 -cols 1 -map {} \
-        -gap_x 1.8 -gap_y 1.6 -frame 1.0 -cover 0 -bus 0.6 -name cap -labels {}] $args]
-    set plain {}
-    dict for {key value} $options {
-        dict set plain [string range $key 1 end] $value
-    }
-    set plan [mim_array::plan $x $y $plain]
-    set w    [dict get $plain w]
-    set l    [dict get $plain l]
-    set name [dict get $plain name]
+    set options [draw::options mim_array [dict create w 5.42 l 5.42 rows 1 cols 1 map {} \
+        gap_x 1.8 gap_y 1.6 frame 1.0 cover 0 bus 0.6 name cap labels {}] $args]
+    set plan [mim_array::plan $x $y $options]
+    set w    [dict get $options w]
+    set l    [dict get $options l]
+    set name [dict get $options name]
 
     set saved_units [units]
     units microns
 
     # devices
-    set overhang $mim_array::met3_overhang
+    set overhang [draw::rule mimgen.met3_overhang]
     foreach unit [dict get $plan units] {
         lassign $unit row col x0 y0 net
         set role [expr {$net eq "" ? "dummy" : "unit"}]
         set instance ${name}_${role}_[expr {$row + 1}]_[expr {$col + 1}]
-        set bx [mim_array::snap [expr {$x0 - $overhang}]]
-        set by [mim_array::snap [expr {$y0 - $overhang}]]
-        box values ${bx}um ${by}um ${bx}um ${by}um
+        set corner_x [draw::snap [expr {$x0 - $overhang}]]
+        set corner_y [draw::snap [expr {$y0 - $overhang}]]
+        box values ${corner_x}um ${corner_y}um ${corner_x}um ${corner_y}um
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $instance w $w l $l \
-            ccov [expr {max(1, round([dict get $plain cover]))}]
+            ccov [expr {max(1, round([dict get $options cover]))}]
         select cell $instance
-        move to ${bx}um ${by}um
+        move to ${corner_x}um ${corner_y}um
+
+        # placement check
         select cell $instance
-        lassign [box values] ix1 iy1 ix2 iy2
-        if {abs($ix1 - $bx) > 0.001 || abs($iy1 - $by) > 0.001
-                || abs(($iy2 - $iy1) - ($l + 2 * $overhang)) > 0.001} {
+        lassign [box values] placed_x1 placed_y1 placed_x2 placed_y2
+        if {abs($placed_x1 - $corner_x) > 0.001 || abs($placed_y1 - $corner_y) > 0.001
+                || abs(($placed_y2 - $placed_y1) - ($l + 2 * $overhang)) > 0.001} {
             units $saved_units
-            error "mim_array: generator placed $instance at {$ix1 $iy1 $ix2 $iy2}, expected corner {$bx $by}"
+            error "mim_array: generator placed $instance at\
+                {$placed_x1 $placed_y1 $placed_x2 $placed_y2}, expected corner {$corner_x $corner_y}"
         }
     }
 
     # wiring
     select clear
-    foreach rect [dict get $plan rects] {
-        lassign $rect layer x1 y1 x2 y2
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        paint $layer
-    }
+    draw::paint_rects [dict get $plan rects]
 
     set result [dict create tops [dict get $plan tops] nets [dict get $plan nets] \
         bottom [dict create layer metal3 box [lindex [dict get $plan frame] 2]] \
         frame [dict get $plan frame] bbox [dict get $plan bbox]]
 
     # labels
-    dict for {terminal net} [dict get $plain labels] {
+    dict for {terminal net} [dict get $options labels] {
         if {$terminal eq "bottom"} {
-            set target [dict get $result bottom]
+            draw::label [dict get $result bottom] $net
         } else {
-            set target [dict get $result tops $terminal]
+            draw::label [dict get $result tops $terminal] $net
         }
-        lassign [dict get $target box] x1 y1 x2 y2
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        label $net c [dict get $target layer]
     }
 
     units $saved_units

@@ -7,8 +7,11 @@
 # via3, mimcc, licon) describe Magic's contact square, which already
 # contains the via's own metal enclosure (via1 0.26 is via.1a 0.15 plus
 # twice via.4a). Enclosures named *_enclosure are the extra margin
-# Magic asks for around that square. Further keys may be appended as
-# single "dict set rules KEY VALUE" lines.
+# Magic asks for around that square. The generator, array and square
+# via sections are not tech file rules. They hold offsets of the kit
+# generators and of the primitives, and the via size the layout scripts
+# use. Further keys may be appended as single "dict set rules KEY VALUE"
+# lines.
 
 set rules [dict create]
 
@@ -126,3 +129,30 @@ dict set rules mosgen.nfet_gate_to_polycont 0.275
 dict set rules mosgen.pfet_gate_to_polycont 0.32
 dict set rules mosgen.min_effective_l      0.185
 dict set rules mosgen.alternate_contact_l  0.26
+
+# ------------------------------------------------------------------
+# square vias of the layout scripts
+# ------------------------------------------------------------------
+dict set rules via2.square_size            0.40
+dict set rules via2.square_margin          0.06
+dict set rules via3.square_size            0.40
+dict set rules via3.square_margin          0.06
+
+# ------------------------------------------------------------------
+# MiM generator geometry (sky130::cap_draw)
+# ------------------------------------------------------------------
+dict set rules mimgen.plate_inset          0.195
+dict set rules mimgen.contact_inset        0.20
+dict set rules mimgen.met3_overhang        0.20
+dict set rules mimgen.met3_right           1.66
+dict set rules mimgen.strip_x1             1.16
+dict set rules mimgen.strip_x2             1.64
+dict set rules mimgen.strip_overhang       0.14
+
+# ------------------------------------------------------------------
+# xhigh_po array geometry (resistor_array)
+# ------------------------------------------------------------------
+dict set rules resgen.ring_corner          0.31
+dict set rules resgen.head_inset           0.05
+dict set rules resgen.head_outer           0.03
+dict set rules resgen.head_inner           0.025

@@ -52,3 +52,85 @@ The sky130A PDK is read from `$PDK_ROOT` (default `/opt/pdk`). `signoff run sign
 ## 5. CI time
 
 CI_TIME_TABLE
+
+## 6. Primitive procedures
+
+The primitives are Tcl procedures that draw into the edit cell of Magic. Each is placed at X and Y in um, takes `-key value` options and returns a dict of terminals, each terminal held as `{layer LAYER box {x1 y1 x2 y2}}` in um next to a `bbox` of everything drawn. An unknown option is an error. Every length the primitives use comes from `lib/rules_sky130.tcl`, and the shared grid, paint and label helpers are in `lib/draw.tcl`.
+
+### 6.1 resistor_array
+
+`resistor_array X Y ?options?` draws a row of res_xhigh_po units with shorted dummy units at both ends and a p-tap ring around the row. The dummies are tied to the ring metal, so they share the substrate net. Its options are listed in the following table.
+
+| Option     | Default | Meaning                                                |
+|------------|---------|--------------------------------------------------------|
+| `-w`       | 1.41    | xhigh_po width in um (0.35, 0.69, 1.41, 2.85 or 5.73)  |
+| `-l`       | 2.0     | body length in um                                      |
+| `-units`   | 1       | active units                                           |
+| `-connect` | series  | `series` or `parallel`                                 |
+| `-dummies` | 1       | dummy units on each side                               |
+| `-space`   | 0.21    | gap between units in um, at least `xhrpoly.space`      |
+| `-name`    | res     | instance prefix                                        |
+| `-labels`  | empty   | terminal and net pairs (`{r0 R0 r1 R1 substrate VSS}`) |
+
+A terminal that is left out of `-labels` is not labelled. The returned terminals are all on metal1 and are given in the following table, and the dict also holds the kit subcircuit of a unit as `model`.
+
+| Terminal          | Shape                                                          |
+|-------------------|----------------------------------------------------------------|
+| `r0`              | bottom head of the first unit, or the bottom strap in parallel |
+| `r1`              | head of the last unit, or the top strap in parallel            |
+| `substrate`       | ring strip on the left side                                    |
+| `substrate_right` | ring strip on the right side                                   |
+
+In series the units are strapped head to head in turn, so `r1` is the top head for an odd unit count and the bottom head for an even count.
+
+### 6.2 mim_array
+
+`mim_array X Y ?options?` draws rows by cols cap_mim_m3_1 units inside a ring of dummy units. Every bottom plate (met3) joins one met3 frame, and the dummy top plates are tied to that frame, so the dummies drop out of LVS. The top plates are joined on met4 and leave the array through a column gap, the first net of the map at the bottom edge and the second at the top. Its options are listed in the following table.
+
+| Option    | Default   | Meaning                                                      |
+|-----------|-----------|--------------------------------------------------------------|
+| `-w`      | 5.42      | capm width of a unit in um                                   |
+| `-l`      | 5.42      | capm length of a unit in um                                  |
+| `-rows`   | 1         | unit rows                                                    |
+| `-cols`   | 1         | unit columns                                                 |
+| `-map`    | all `top` | rows of net names, bottom row first                          |
+| `-gap_x`  | 1.8       | capm to capm gap between columns in um                       |
+| `-gap_y`  | 1.6       | capm to capm gap between rows in um                          |
+| `-frame`  | 1.0       | met3 frame width in um                                       |
+| `-cover`  | 0         | capm contact width in percent, 0 for the narrowest contact   |
+| `-bus`    | 0.6       | met4 bus width in um                                         |
+| `-name`   | cap       | instance prefix                                              |
+| `-labels` | empty     | map net or `bottom` and label pairs (`{TOP TOP bottom BOT}`) |
+
+The map can hold at most two nets, and in every column the first net must lie below the second. The column gap must be at least 1.72 um to clear the via3 strip that the generator draws beside each unit, and the row gap at least 0.88 um plus the bus width. The returned terminals are given in the following table.
+
+| Terminal | Layer  | Shape                                                          |
+|----------|--------|----------------------------------------------------------------|
+| `tops`   | metal4 | dict of map net to its exit at the array edge, with its `side` |
+| `bottom` | metal3 | left side of the frame, full height                            |
+| `frame`  | metal3 | the four frame boxes (bottom, top, left, right)                |
+| `nets`   |        | top-plate nets, bottom exit first                              |
+
+### 6.3 switch_draw
+
+`switch_draw NAME X Y ?options?` draws an NMOS, a PMOS or both as a transmission gate with the NMOS on the left. X is the left edge of the wells and Y their bottom edge, or with `-align centre` the centre line of the diffusion. Each device is one generator instance (NAME_n, NAME_p) with shared diffusion between its fingers and its own tap ring, a p-tap for the NMOS and an n-tap in the n-well for the PMOS. Its options are listed in the following table.
+
+| Option   | Default | Meaning                                                |
+|----------|---------|--------------------------------------------------------|
+| `-nmos`  | none    | NMOS as `{w W l L nf N}`                               |
+| `-pmos`  | none    | PMOS as `{w W l L nf N}`                               |
+| `-gap`   | 0.0     | extra space between the wells of the two devices in um |
+| `-align` | bottom  | `bottom` or `centre`                                   |
+
+At least one device must be given. Finger widths must be at least 0.72 um so that both strap rows fit on the source and drain stripes. The returned terminals are given in the following table.
+
+| Terminal | Layer  | Shape                                             |
+|----------|--------|---------------------------------------------------|
+| `a`      | metal2 | strap on the odd (inner) stripes of both devices  |
+| `b`      | metal2 | strap on the even (outer) stripes of both devices |
+| `gate_n` | metal1 | NMOS gate bar above the diffusion                 |
+| `gate_p` | metal1 | PMOS gate bar above the diffusion                 |
+| `vss`    | metal1 | right side of the NMOS p-tap ring                 |
+| `vdd`    | metal1 | right side of the PMOS n-tap ring                 |
+
+The terminals of an absent device are left out. With an even finger count `b` has one stripe more than `a`, so `a` is the side to give a sensitive node.
