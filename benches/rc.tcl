@@ -32,8 +32,11 @@ namespace eval rc {
 # inputs
 # ------------------------------------------------------------------
 
-proc rc::load_sizing {path} {
+proc rc::load_sizing {path {keys ""}} {
     variable sizing_keys
+    if {$keys eq ""} {
+        set keys $sizing_keys
+    }
     if {![file exists $path]} {
         error "sizing file $path is missing, run make sizing first"
     }
@@ -52,7 +55,7 @@ proc rc::load_sizing {path} {
     } finally {
         interp delete $reader
     }
-    foreach key $sizing_keys {
+    foreach key $keys {
         if {![dict exists $params $key]} {
             error "sizing file $path has no key $key"
         }

@@ -34,9 +34,13 @@ XS1b  VREF1 CLK1  X     VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.0
 XS1c  VREF1 CLK1  X     VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XS1d  VREF1 CLK1  X     VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* S1D dummy at 36 % of S1 rather than half. The injection residual it
-* leaves on X (about -0.8 %) offsets part of the dummy's own channel
-* capacitance, which a half-size dummy adds to X in phase II.
+* S1D dummy on X, driven by CLK1B: four fingers of 1.25 um against the
+* four of 3.5 um of S1, 36 % of its width rather than half. At tt the step
+* that S1 and S1D leave on X at the end of phase I is -3.130 mV, -1.13 % of
+* T_d, and -10.852 mV (-3.91 %) with the dummy gate held at 0 V; in phase II
+* the dummy adds 14.09 fF to X. Figures from the studies rc_core_injection
+* and rc_core_load in benches/studies/, run by
+* tclsh benches/studies/run_studies.tcl on 2026-12-22.
 XS1Da X     CLK1B X     VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XS1Db X     CLK1B X     VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XS1Dc X     CLK1B X     VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08

@@ -1,11 +1,11 @@
-=====================================
+======================================
 Design Review of the RCDD Feedback DAC
-=====================================
+======================================
 
 1. Findings
 ===========
 
-The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and P1 to P3 were found while the project built rc_core and the sizing script.
+The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and P1 to P3 were found while the project built rc_core and the sizing script. Q1 to Q9 are defects of the first work on main, found in the review of that work, and each is covered by a test that fails on the code as it first landed.
 
 .. list-table::
    :header-rows: 1
@@ -60,12 +60,12 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - Planted faults that crash a measure or pass, and figures that depend on inner nets.
      - medium
      - Window end reported when no crossing is found, units found by model name and W and L, figures from bench-side nodes.
-     - rc part: ``tests/rc.test`` rc-no-crossing, rc-start-no-crossing and rc-crossing-past-window return the window end when z does not cross; ``tests/units.test`` finds the units by model name and W and L and fails on a missing device or a garbled netlist. The rd_open fault that would show it in a sign-off run is not planted yet (``unbuilt:fault:rd_open``). The pulse and jitter parts are not built.
+     - rc part: ``tests/rc.test`` rc-no-crossing, rc-start-no-crossing and rc-crossing-past-window return the window end when z does not cross; ``tests/units.test`` finds the units by model name and W and L and fails on a missing device, a garbled line, an include or library card and an unknown element or dot card, each with its line number (units-garbled, units-include, units-lib, units-unknown-element, units-unknown-dot). The rd_open fault that would show it in a sign-off run is not planted yet (``unbuilt:fault:rd_open``). The pulse and jitter parts are not built.
    * - R10
      - CI steps scaled to 2 cores take about 127 minutes.
      - medium
      - CI within 60 minutes on 8 cores and within 110 on 2, both measured.
-     - The README records both times of ``.ci/run`` on this machine.
+     - README section 5 records both times of ``.ci/run`` on a clean clone with an empty HOME, with date and commit; ``tests/docs.test`` docs-readme-ci-time fails when either row is missing.
    * - R11
      - Switch drive and a fast ZCD put the supply current at 394 to 449 uA.
      - medium
@@ -77,27 +77,72 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - None in this release, because 7.9 ns cannot fit between alpha and beta. The R_d trim of the next release is the mend.
      - ``make sizing`` prints the budget at the crossings (R_d C_d 1.562 and no end latency left at ss_cold). The crossing study is not built yet.
    * - N1
-     - The ZCD input offset is missing from the charge budget. A PMOS pair of about 1 um2 of gate, the most that the 10 fF limit on node z leaves, has an offset sigma of 8.4 mV at tt over 40 samples, so 3 sigma moves the pulse end by 0.91 ns, 18 % of T_d. Both signs share the ZCD pulse, so polarity_mismatch cannot see it.
+     - The ZCD input offset is missing from the charge budget. The PMOS pair of the sizing file, 4 um by 0.18 um (0.72 um2 of gate, near the most that the 10 fF limit on node z leaves), has an offset sigma of 10.53 mV at tt over 40 mismatch samples, so at the crossing slope of 27.73 mV/ns 3 sigma moves the pulse end by 1139 ps, 22.8 % of the 5 ns T_d. Both signs share the ZCD pulse, so polarity_mismatch cannot see it.
      - high
      - The offset is a budget term. The ZCD must cancel its offset in phase I, because a pair large enough to meet 5 % alone breaks the C_z limit. A project row for charge error over 40 mismatch samples at each corner, mean and 3 sigma within 5 %, comes with zcd.
-     - ``tclsh benches/studies/run_studies.tcl`` (offset sigma 8.41 mV, 3 sigma shift 911 ps). The row is listed as ``unbuilt:row:zcd_offset_charge``.
+     - ``tclsh benches/studies/run_studies.tcl`` of 2026-12-22: mean 0.06 mV, sigma 10.53 mV, 3 sigma shift 1139 ps. A hand figure from the kit's Pelgrom coefficient, sqrt(2) times 5.856 mV um over sqrt(W L), gives 9.76 mV (run over hand 1.08). The row is listed as ``unbuilt:row:zcd_offset_charge`` and zcd as ``unbuilt:zcd``.
    * - N2
      - The quantizer input common mode has no value in volts. An NMOS StrongARM pair at the integrator common mode of 0.5 V carries 70 nA at tt and 131 nA at ss, 85 C for 2 um of width with its source at 0 V, far below threshold.
      - high
      - The quantizer input common mode is VCM = 0.5 V with each input between 0.3 V and 0.7 V, so the input pair is PMOS, and the offset, decision, tau and kickback benches run at both ends of the range.
-     - ``tclsh benches/studies/run_studies.tcl`` (NMOS currents at 0.5 V). The benches are listed as ``unbuilt:row:quantizer_input_cm``.
+     - ``tclsh benches/studies/run_studies.tcl`` of 2026-12-22 (NMOS threshold 0.740 V at tt, 0.719 V at ss, 85 C and 0.820 V at ss, -40 C; currents at 0.5 V as in the failing case). The benches are listed as ``unbuilt:row:quantizer_input_cm``.
    * - P1
      - S1 must settle 1 pF to 10 time constants in about 1.7 ns, so it is about 16 um wide, and its channel and overlap charge on C_d alone would shift T_d by several percent against a 1 % budget.
      - high
-     - A half-size dummy switch on node x driven by CLK1B cancels the injected charge. clkgen must provide CLK1B.
-     - rc_core draws S1 as four fingers of 3.5 um and the dummy as four of 1.25 um (``cells/rc_core.spice``). The share of the injection in the rc figure has not been separated in a run yet. CLK1B is listed with ``unbuilt:clkgen``.
+     - A dummy switch on node x driven by CLK1B takes up most of the injected charge. It is drawn at 36 % of the width of S1 (four fingers of 1.25 um against four of 3.5 um) rather than half, because its own capacitance on x lengthens the discharge in phase II. clkgen must provide CLK1B.
+     - The rc_core_injection study of ``tclsh benches/studies/run_studies.tcl`` (2026-12-22, tt, x at 0.4 V) gives a step on x of -3.130 mV (-1.13 % of T_d) with the dummy and -10.852 mV (-3.91 %) with the dummy gate held at 0 V; the rc_core_load study gives 14.09 fF of dummy capacitance on x in phase II. The 1 % budget is not met by the injection alone, and the rc row that holds it is pending (P3). CLK1B is listed with ``unbuilt:clkgen``.
    * - P2
      - The kit gives a pfet_01v8 threshold of 0.87 V at ss, 85 C for L of 0.35 um, so the headroom inequality misses by 52 mV.
      - high
      - The ZCD pair is sized at L of 0.18 um, which passes at every locked corner with 64 mV at ss. The ss_cold crossing still misses by 161 mV and is left to the crossing study.
      - ``tests/sizing.test`` 3.1 and 3.4, ``make sizing`` headroom table.
    * - P3
-     - The extracted rc_core has 29 fF of wiring from node x to VSS, 23 fF of which the MiM array alone shows at the narrowest top contact (prim_mim_cd in the primitives run), and 3 fF to VREF1; with the junctions and overlaps of S1, its dummy and S3, about 28 fF in a schematic run of the sizing work, node x carries an estimated 60 fF besides C_d. The charge budget allows 10 fF, so the discharge runs 6 to 7 % long.
+     - The extracted rc_core has 29 fF of wiring from node x to VSS, 23 fF of which the MiM array alone shows at the narrowest top contact (prim_mim_cd in the primitives run), and 3 fF to VREF1; with the junction and overlap capacitance of the switches, 29.19 fF in the rc_core_load study (S1 11.44 fF, its dummy 14.09 fF, S3 2.83 fF, S4 through S3 0.83 fF; tt, 27 C, phase II, x at 0.3 V, 1 MHz), node x carries about 61 fF besides C_d. The charge budget allows 10 fF, so the discharge runs 6 to 7 % long.
      - high
      - Not fixed. A smaller fringe per unit (larger units or a top contact that keeps metal4 off the bottom plate), a shorter x route, and a design cancellation of the remaining systematic part are the candidates; none has been tried in a recorded attempt yet.
      - First sign-off run of 2026-12-22 (rc row +6.6 % tt, +6.0 % ss, +7.3 % ff). Listed as ``rcdd_dac:spec:rc``.
+   * - Q1
+     - README section 5 was the literal text CI_TIME_TABLE while R10 said that both CI times were recorded.
+     - medium
+     - Both times measured on a clean clone beside the shared folder with an empty HOME, on all cores and under ``taskset -c 0,1``, recorded with date and commit.
+     - ``tests/docs.test`` docs-readme-ci-time; README section 5.
+   * - Q2
+     - A layout script that fails in Magic left the build green: Magic exits 0 after a script error, and the GDS of the previous build passed ``test -s`` (``-units 0`` in a primitive script).
+     - high
+     - The layout rule removes its target before Magic runs, feeds Magic no terminal input, and fails on any line of the Magic log that holds the word error.
+     - ``tests/layout_build.test`` layout-build-clean and layout-build-error (the second fails on the rule as it first landed).
+   * - Q3
+     - The unit parser returned nothing for a line that does not start with x and passed over unknown dot cards, so a garbled line and an include parsed as a netlist of one unit.
+     - high
+     - A closed list of element letters and dot cards; any other non-blank, non-comment line, and every include or library card, fails with its line number.
+     - ``tests/units.test`` units-garbled, units-include, units-include-short, units-lib, units-unknown-element, units-unknown-dot, units-end-inside, units-continued-garbled.
+   * - Q4
+     - The rc tests checked the arithmetic of the expected value but not the whole driver, so its use of the sizing counts and of the ngspice status was untested.
+     - medium
+     - None needed in the driver: it already took the counts from the sizing file and failed on the ngspice status and error lines. The tests of the whole driver were added.
+     - ``tests/rc.test`` rc-driver-sized-counts (8 units drawn, 16 sized), rc-driver-ngspice-status, rc-driver-ngspice-error-line, rc-driver-unknown-subckt, rc-driver-unknown-model. These pass on the driver as it first landed; they guard it from now on.
+   * - Q5
+     - The headroom flag was tested in one order only, so a flag that read only the ss condition passed every test while ss_cold failed.
+     - medium
+     - Test both orders: a miss at ss with a pass at the fast condition, and a pass at ss with a miss at ss_cold.
+     - ``tests/sizing.test`` 3.4 and 3.6; a flag that reads only ss fails 3.6.
+   * - Q6
+     - The test of the reference order matched the symmetry error too, so deleting the order check kept it green, and swapped references sized a negative feedback current and exited 0.
+     - high
+     - The test matches the exact message and includes swapped references (VREFP 0.2 V, VREFN 0.8 V).
+     - ``tests/sizing.test`` 4.8; deleting the order check fails it.
+   * - Q7
+     - The CI count accepted a log with zero tests, added the OPEN verdict to the passed count, and its status guard could be removed with the tests still green; the test runner exited 0 when no test file matched.
+     - high
+     - Own tests and sign-off verdicts are counted apart, each configuration's verdict is printed on its own line, zero tests and a missing, repeated or failing verdict fail, and the runner fails when no file matches.
+     - ``tests/ci_count.test`` (17 tests, among them count-zero-tests, count-status-guard, count-script-status and count-all-no-match).
+   * - Q8
+     - ``.ci/run`` named the shared folder to copy the lock, which hides a stale lock copy from sign-off; its install probes did not match what CI uses.
+     - medium
+     - The lock copy is a developer step when the lock changes (README section 3); ``.ci/run`` probes make, patch and python3-docutils and leaves tcltest to Tcl.
+     - ``tests/ci_run.test`` ci-run-no-shared, ci-run-probes, ci-run-closing.
+   * - Q9
+     - The study decks drew a pair size and a kit path of their own and a crossing slope typed into the driver, so the N1 figure did not follow the sizing file, and an ngspice error line in a run that exited 0 went unseen.
+     - medium
+     - The study driver reads the pair, slope and references from the sizing file, writes every deck with the kit under PDK_ROOT, and fails on a missing key, a missing kit or an ngspice error line.
+     - ``tests/studies.test`` (17 tests).

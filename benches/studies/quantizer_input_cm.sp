@@ -6,7 +6,7 @@
 * is biased at the same gate-source magnitude for its threshold.
 * ------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice {corner}
+.lib {library} {corner}
 .option num_threads=1
 .temp {temp}
 
@@ -18,6 +18,7 @@ Vdp  dp 0 -0.5
 XM3  dp gp 0 0 sky130_fd_pr__pfet_01v8 w=2 l=0.35
 
 .control
+set num_threads=1
 op
 let nmos_na = 1e9 * @m.xm1.msky130_fd_pr__nfet_01v8[id]
 let nmos_vth = @m.xm1.msky130_fd_pr__nfet_01v8[vth]

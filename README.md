@@ -27,27 +27,40 @@ The project needs the following tools on the path.
 | Netgen    | 1.5                      | LVS inside sign-off                           |
 | ngspice   | 45                       | every testbench                               |
 | KLayout   | 0.30                     | DRC inside sign-off                           |
-| tclsh     | 8.6 with tcllib          | sizing, bench drivers, tests                  |
+| tclsh     | 8.6 with tcltest         | sizing, bench drivers, tests                  |
+| python3   | with docutils            | the test of the review table                  |
+| patch     | any                      | fault patches, applied by signoff             |
 | signoff   | 1.6                      | the project's sign-off                        |
 
 The sky130A PDK is read from `$PDK_ROOT` (default `/opt/pdk`). `signoff run signoff/NAME.toml` is the sign-off of a configuration, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## 3. Commands
 
-`make` runs the sizing script, builds every layout into `build/` and runs the rc testbench at tt. `make test` runs the project's own tests (`tclsh tests/all.tcl`) and `signoff run` for every configuration (`signoff/primitives.toml` and `signoff/rcdd_dac.toml`). `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and closes with the count of passed and failed items.
+`make` runs the sizing script, builds every layout into `build/` and runs the rc testbench at tt through `benches/sim_tt.tcl`, which prints the figures and each row as met or missed. A missed row is reported as a miss and `make` still exits 0, because the row stands in `signoff/pending`. A run that gives no figure, a layout script that fails in Magic and a sign-off error make it exit non-zero.
+
+`make test` runs the project's own tests (`tclsh tests/all.tcl`) and `signoff run` for every configuration (`signoff/primitives.toml` and `signoff/rcdd_dac.toml`). `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending`, prints the verdict of each configuration on a line of its own and closes with the count of the project's own tests that passed and failed. A configuration that ends neither in PASS nor in OPEN, or a `make test` that fails, adds a failure to that count.
+
+When the locked specification changes, the copy in the project is renewed by hand with `rsync -rl --exclude pending ../shared/lock/ .` and committed. CI never copies it, because `signoff run` compares the committed copy with the lock.
+
+The plan studies run outside CI with `tclsh benches/studies/run_studies.tcl` after `make sizing`.
 
 ## 4. Layout of the repository
 
-| Folder     | Contents                                                        |
-|------------|-----------------------------------------------------------------|
-| `lib/`     | Magic Tcl primitives and the kit rule table                     |
-| `cells/`   | hand-written SPICE schematics                                   |
-| `layout/`  | Magic Tcl scripts that build each cell from primitives          |
-| `sizing/`  | the sizing script                                               |
-| `benches/` | ngspice decks and tclsh drivers                                 |
-| `signoff/` | configurations, locked limits, the pending list                 |
-| `doc/`     | design review table                                             |
-| `tests/`   | tcltest files, `cases/`, `fixtures/` and `faults/`              |
+The folders of the repository are listed in the following table.
+
+| Folder            | Contents                                                   |
+|-------------------|------------------------------------------------------------|
+| `lib/`            | Magic Tcl primitives and the kit rule table                |
+| `cells/`          | hand-written SPICE schematics                              |
+| `layout/`         | Magic Tcl scripts that build each cell from primitives     |
+| `sizing/`         | the sizing script                                          |
+| `benches/`        | ngspice decks and tclsh drivers                            |
+| `benches/studies/`| plan studies run outside CI                                |
+| `signoff/`        | configurations, locked limits, the pending list            |
+| `doc/`            | design review table                                        |
+| `tests/`          | tcltest files                                              |
+| `tests/cases/`    | test inputs written by the project                         |
+| `.ci/`            | the CI driver and its closing count                        |
 
 ## 5. CI time
 
