@@ -2,7 +2,9 @@
 # Makefile  builds layouts, netlists and runs the project benches
 # ------------------------------------------------------------------
 
+# exported because the kit's magicrc reads PDK_ROOT from the environment
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    := tclsh

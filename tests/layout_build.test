@@ -63,9 +63,25 @@ test layout-build-clean {an unchanged script writes its GDS} -constraints magic 
     list $status [file size [file join $scratch build gds prim_res_rd.gds]]
 } -match glob -result {0 [1-9]*}
 
+# The kit's magicrc reads PDK_ROOT from the environment and otherwise
+# looks in HOME, so the default of the Makefile must reach Magic.
+test layout-build-pdk-root-default {the layout rule builds with PDK_ROOT unset and an empty HOME} -constraints magic -setup {
+    copy_project $scratch
+    file mkdir [file join $scratch home]
+} -body {
+    set status [catch {exec env -u PDK_ROOT HOME=[file join $scratch home] \
+        make -C $scratch build/gds/prim_res_rd.gds 2>@1} output]
+    list $status [file exists [file join $scratch build gds prim_res_rd.gds]]
+} -result {0 1}
+
 # A Tcl error leaves Magic at its console with exit status 0, and the GDS
 # of the run before must not stand in for the failed one.
-test layout-build-error {a failing script fails make and leaves no GDS} -constraints magic -body {
+test layout-build-error {a failing script fails make and leaves no GDS} -constraints magic -setup {
+    copy_project $scratch
+    if {[lindex [make_gds $scratch prim_res_rd] 0] != 0} {
+        error "the unchanged script did not build"
+    }
+} -body {
     replace_in [file join $scratch layout prim_res_rd.tcl] "-units   1" "-units   0"
     lassign [make_gds $scratch prim_res_rd] status output
     list $status [file exists [file join $scratch build gds prim_res_rd.gds]] \
