@@ -5,7 +5,7 @@ Design Review of the RCDD Feedback DAC
 1. Findings
 ===========
 
-The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and P1 to P3 were found while the project built rc_core and the sizing script. Q1 to Q9 are defects of the first work on main, found in the review of that work, and each is covered by a test that fails on the code as it first landed.
+The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and P1 to P3 were found while the project built rc_core and the sizing script. Q1 to Q9 are defects of the first work on main, found in the review of that work, and Q10 was found by running ``make`` on a clean clone while they were mended. Each is covered by a test; Q4 says where the test passes on the code as it first landed.
 
 .. list-table::
    :header-rows: 1
@@ -146,3 +146,8 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - medium
      - The study driver reads the pair, slope and references from the sizing file, writes every deck with the kit under PDK_ROOT, and fails on a missing key, a missing kit or an ngspice error line.
      - ``tests/studies.test`` (17 tests).
+   * - Q10
+     - ``make`` with no PDK_ROOT in the environment and an empty HOME stopped at the first layout: the Makefile's default of PDK_ROOT did not reach Magic, and the kit's magicrc then looks for the kit in HOME.
+     - medium
+     - The Makefile exports PDK_ROOT.
+     - ``tests/layout_build.test`` layout-build-pdk-root-default, which fails on the Makefile without the export.
