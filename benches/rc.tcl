@@ -199,12 +199,18 @@ proc rc::ngspice {folder name deck} {
     if {$status} {
         error "ngspice failed on $deck_file, see $log_file"
     }
+    check_log $log $deck_file $log_file
+    return $log
+}
+
+# Fails on the first error line of an ngspice log. ngspice can print an
+# error and still exit 0, so its status alone does not show a failed run.
+proc rc::check_log {log deck_file log_file} {
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*error|simulation interrupted|aborted} $line]} {
-            error "ngspice reported '[string trim $line]' on $deck_file"
+            error "ngspice reported '[string trim $line]' on $deck_file, see $log_file"
         }
     }
-    return $log
 }
 
 proc rc::log_value {log name deck} {
@@ -245,16 +251,9 @@ proc rc::unit_values {folder header rd cd} {
         c_ff  [log_value $log c_unit_ff rc_units.sp]]
 }
 
-proc rc::core_deck {header netlist ports vdd vref1 window_ns} {
-    variable cell
-    variable port_nets
-    variable edge_ns
-    variable clk1_rise_ns
-    variable clk1_fall_ns
-    variable clk2_rise_ns
-    variable x_start_v
-    variable step_ps
-
+# Nets of an instance of cell in the order of its ports. Every port must
+# be driven, and every net given must belong to a port.
+proc rc::port_nodes {cell ports port_nets} {
     set nodes {}
     foreach port $ports {
         if {![dict exists $port_nets $port]} {
@@ -267,6 +266,20 @@ proc rc::core_deck {header netlist ports vdd vref1 window_ns} {
             error "$cell has no port $port"
         }
     }
+    return $nodes
+}
+
+proc rc::core_deck {header netlist ports vdd vref1 window_ns} {
+    variable cell
+    variable port_nets
+    variable edge_ns
+    variable clk1_rise_ns
+    variable clk1_fall_ns
+    variable clk2_rise_ns
+    variable x_start_v
+    variable step_ps
+
+    set nodes [port_nodes $cell $ports $port_nets]
 
     set a [expr {$clk1_rise_ns}]
     set b [expr {$clk1_rise_ns + $edge_ns}]

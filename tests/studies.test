@@ -207,5 +207,13 @@ test studies-3.5 {injection deck uses the rc bench clocks} -body {
     lines_matching [read_text [file join $folder injection_dummy.sp]] {^V[12]}
 } -result {{V1    clk1  0 PWL(0 0 0.10n 0 0.15n 1.8 1.80n 1.8 1.85n 0)} {V1B   clk1b 0 PWL(0 1.8 0.10n 1.8 0.15n 0 1.80n 0 1.85n 1.8)} {V2    clk2  0 PWL(0 0 2.00n 0 2.05n 1.8)}}
 
+test studies-3.6 {a net for a port the cell lacks fails the instance} -body {
+    studies::instance [dict merge $studies::port_nets {clk1b clk1b vsubs 0}]
+} -returnCodes error -result {rc_core has no port vsubs}
+
+test studies-3.7 {a port left undriven fails the instance} -body {
+    studies::instance $studies::port_nets
+} -returnCodes error -result {rc_core has a port clk1b that the bench does not drive}
+
 file delete -force $scratch
 cleanupTests

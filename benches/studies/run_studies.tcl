@@ -102,17 +102,6 @@ proc studies::write_deck {folder name text} {
     return $name
 }
 
-# The kit's own ngspice settings, as in the rc bench. Note that hsa
-# changes the order of the mismatch draws, so a seed gives another
-# sample than it does without this file.
-proc studies::spiceinit {folder} {
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    puts $channel "set ngbehavior=hsa"
-    puts $channel "set ng_nomodcheck"
-    close $channel
-}
-
 proc studies::netlist {} {
     variable root
     return [file join $root cells rc_core.spice]
@@ -121,14 +110,7 @@ proc studies::netlist {} {
 proc studies::instance {nets} {
     variable cell
     set ports [units::ports [units::read_file [netlist]] $cell]
-    set nodes {}
-    foreach port $ports {
-        if {![dict exists $nets $port]} {
-            error "$cell has a port $port that the studies do not drive"
-        }
-        lappend nodes [dict get $nets $port]
-    }
-    return "XDUT [join $nodes] $cell"
+    return "XDUT [join [rc::port_nodes $cell $ports $nets]] $cell"
 }
 
 # Switch devices of the cell as instance lines, in groups of fingers
@@ -249,52 +231,38 @@ proc studies::injection_deck {sizing dummy_gate} {
         stop      [format %g [expr {$clk2_rise + 0.1}]]]]
 }
 
-# Writes every deck into folder and returns the sizing dict
+# Writes every deck into folder and returns the sizing dict and the
+# deck names. The settings file is that of the rc bench; its hsa
+# behaviour changes the order of the mismatch draws, so a seed gives
+# another sample than it does without the file.
 proc studies::write_decks {folder sizing_file} {
     variable seeds
     variable cm_conditions
     variable injection_runs
     set sizing [load_sizing $sizing_file]
     file mkdir $folder
-    spiceinit $folder
+    rc::spiceinit $folder
 
+    set names {}
     for {set seed 1} {$seed <= $seeds} {incr seed} {
-        write_deck $folder offset_$seed [fill zcd_pair_offset.sp [list \
+        lappend names [write_deck $folder offset_$seed [fill zcd_pair_offset.sp [list \
             library [library] \
             seed    $seed \
             pair_w  [dict get $sizing zcd_pair_w_um] \
-            pair_l  [dict get $sizing zcd_pair_l_um]]]
+            pair_l  [dict get $sizing zcd_pair_l_um]]]]
     }
 
     foreach {corner temp} $cm_conditions {
-        write_deck $folder cm_${corner}_$temp [fill quantizer_input_cm.sp [list \
-            library [library] corner $corner temp $temp]]
+        lappend names [write_deck $folder cm_${corner}_$temp [fill quantizer_input_cm.sp [list \
+            library [library] corner $corner temp $temp]]]
     }
 
     foreach {run gate} $injection_runs {
-        write_deck $folder injection_$run [injection_deck $sizing $gate]
+        lappend names [write_deck $folder injection_$run [injection_deck $sizing $gate]]
     }
 
-    write_deck $folder load [load_deck $sizing]
-    return $sizing
-}
-
-proc studies::deck_names {} {
-    variable seeds
-    variable cm_conditions
-    variable injection_runs
-    set names {}
-    for {set seed 1} {$seed <= $seeds} {incr seed} {
-        lappend names offset_$seed
-    }
-    foreach {corner temp} $cm_conditions {
-        lappend names cm_${corner}_$temp
-    }
-    foreach {run gate} $injection_runs {
-        lappend names injection_$run
-    }
-    lappend names load
-    return $names
+    lappend names [write_deck $folder load [load_deck $sizing]]
+    return [list $sizing $names]
 }
 
 # ------------------------------------------------------------------
@@ -343,10 +311,8 @@ proc studies::run_decks {folder names} {
             error "ngspice failed on $name.sp, see $log_file"
         }
         set figures [dict create]
+        rc::check_log $log $name.sp $log_file
         foreach line [split $log \n] {
-            if {[regexp -nocase {^\s*error|simulation interrupted|aborted} $line]} {
-                error "ngspice reported '[string trim $line]' on $name.sp, see $log_file"
-            }
             if {[regexp {^(\w+) = ([-+0-9.eE]+)$} [string trim $line] -> key value]} {
                 dict set figures $key $value
             }
@@ -467,8 +433,8 @@ proc studies::main {} {
         error "ngspice is not on PATH"
     }
     set folder [file join $root build studies]
-    set sizing [write_decks $folder [file join $root build sizing params.tcl]]
-    set results [run_decks $folder [deck_names]]
+    lassign [write_decks $folder [file join $root build sizing params.tcl]] sizing names
+    set results [run_decks $folder $names]
     report_offset $results $sizing
     report_cm $results
     report_injection $results
