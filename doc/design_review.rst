@@ -145,7 +145,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - The study decks drew a pair size and a kit path of their own and a crossing slope typed into the driver, so the N1 figure did not follow the sizing file, and an ngspice error line in a run that exited 0 went unseen.
      - medium
      - The study driver reads the pair, slope and references from the sizing file, writes every deck with the kit under PDK_ROOT, and fails on a missing key, a missing kit or an ngspice error line.
-     - ``tests/studies.test`` (17 tests).
+     - ``tests/studies.test`` (19 tests). The driver shares the ngspice settings, the log check and the port mapping of the rc bench, so studies-3.6 and 3.7 fail a net for a port the cell lacks and an undriven port.
    * - Q10
      - ``make`` with no PDK_ROOT in the environment and an empty HOME stopped at the first layout: the Makefile's default of PDK_ROOT did not reach Magic, and the kit's magicrc then looks for the kit in HOME.
      - medium
