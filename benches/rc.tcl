@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------
-# rc.tcl  rc_core discharge time against eq. (1)
+# rc.tcl  rc_core pulse width on Z against eq. (1)
 # ------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] units.tcl]
@@ -9,13 +9,15 @@ namespace eval rc {
     variable cell     rc_core
     variable cd_model sky130_fd_pr__cap_mim_m3_1
 
-    # Stimulus times in ns. clk1 falls 150 ps before clk2 rises, and X
-    # starts where a tt phase III leaves it, so phase I is a real recharge.
+    # Stimulus times in ns. clk1 falls 150 ps before clk2 rises, X starts
+    # where a tt phase III leaves it, so phase I is a real recharge, and Z
+    # starts well above VSS, so S4 must reset it in phase I.
     variable edge_ns      0.05
     variable clk1_rise_ns 0.10
     variable clk1_fall_ns 1.80
     variable clk2_rise_ns 2.00
     variable x_start_v    0.13
+    variable z_start_v    0.30
     variable step_ps      2
 
     variable sizing_keys {
@@ -102,11 +104,14 @@ proc rc::crossing {times values level direction start stop} {
     return ""
 }
 
-# Discharge time from the S2 release (clk2 through half of vdd) to Z
-# falling through VREF2. If Z has not crossed within the window, the
-# window itself is returned, so an open R_d fails its row instead of
-# voiding the run.
-proc rc::discharge_time {times clk2 z vdd vref2 window} {
+# Width of Z above VREF2, from its rising to its falling crossing inside
+# the window after the S2 release (clk2 through half of vdd). The rise is
+# searched from clk2 through a tenth of vdd, because a fast S3 can lift Z
+# through VREF2 within the sample that holds the release.
+# Z that never rises gives a width of 0, and Z that never falls is
+# measured to the window end, so an open R_d or a dead S3 fails its row
+# instead of voiding the run.
+proc rc::z_width {times clk2 z vdd vref2 window} {
     set count [llength $times]
     if {$count < 2 || [llength $clk2] != $count || [llength $z] != $count} {
         error "waveform has [llength $times] times, [llength $clk2] clk2 and [llength $z] z samples"
@@ -115,11 +120,17 @@ proc rc::discharge_time {times clk2 z vdd vref2 window} {
     if {$release eq ""} {
         error "clk2 never rises through [expr {$vdd / 2.0}] V, the stimulus is broken"
     }
-    set end [crossing $times $z $vref2 fall $release [expr {$release + $window}]]
-    if {$end eq ""} {
-        return [dict create release $release td $window crossed 0]
+    set gate [crossing $times $clk2 [expr {$vdd / 10.0}] rise -Inf Inf]
+    set stop [expr {$release + $window}]
+    set rise [crossing $times $z $vref2 rise $gate $stop]
+    if {$rise eq ""} {
+        return [dict create release $release rise $stop td 0.0 rose 0 fell 0]
     }
-    return [dict create release $release td [expr {$end - $release}] crossed 1]
+    set fall [crossing $times $z $vref2 fall $rise $stop]
+    if {$fall eq ""} {
+        return [dict create release $release rise $rise td [expr {$stop - $rise}] rose 1 fell 0]
+    }
+    return [dict create release $release rise $rise td [expr {$fall - $rise}] rose 1 fell 1]
 }
 
 # Reads wrdata output written with wr_singlescale and wr_vecnames
@@ -277,6 +288,7 @@ proc rc::core_deck {header netlist ports vdd vref1 window_ns} {
     variable clk1_fall_ns
     variable clk2_rise_ns
     variable x_start_v
+    variable z_start_v
     variable step_ps
 
     set nodes [port_nodes $cell $ports $port_nets]
@@ -298,7 +310,7 @@ proc rc::core_deck {header netlist ports vdd vref1 window_ns} {
         "V1  clk1  0 PWL(0 0 ${a}n 0 ${b}n $vdd ${c}n $vdd ${d}n 0)" \
         "V1B clk1b 0 PWL(0 $vdd ${a}n $vdd ${b}n 0 ${c}n 0 ${d}n $vdd)" \
         "V2  clk2  0 PWL(0 0 ${e}n 0 ${f}n $vdd)" \
-        ".ic v(x)=$x_start_v v(z)=0" \
+        ".ic v(x)=$x_start_v v(z)=$z_start_v" \
         ".tran 1p ${stop}n 0 ${step_ps}p" \
         ".control" \
         "set wr_singlescale" \
@@ -347,8 +359,10 @@ proc rc::main {} {
     ngspice $folder rc_core [core_deck $header $netlist $ports $vdd [dict get $sizing vref1_v] $window]
     lassign [read_waveform [file join $folder rc_wave.txt] {v(z) v(clk2)}] times z clk2
     set times_ns [lmap t $times {expr {$t * 1e9}}]
-    set result [discharge_time $times_ns $clk2 $z $vdd $vref2 $window]
-    if {![dict get $result crossed]} {
+    set result [z_width $times_ns $clk2 $z $vdd $vref2 $window]
+    if {![dict get $result rose]} {
+        puts stderr "rc: z did not rise through $vref2 V within $window ns of the S2 release"
+    } elseif {![dict get $result fell]} {
         puts stderr "rc: z did not fall through $vref2 V within $window ns of the S2 release"
     }
 
@@ -359,6 +373,7 @@ proc rc::main {} {
         td_error_pct   [expr {100.0 * ($td / $expected - 1.0)}] \
         td_ns          $td \
         expected_ns    $expected \
+        rise_delay_ns  [expr {[dict get $result rise] - [dict get $result release]}] \
         r_unit_ohm     [dict get $values r_ohm] \
         c_unit_ff      [dict get $values c_ff] \
         rd_units_found [dict get $rd count] \

@@ -23,28 +23,26 @@ XC15  X     VSS   sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
 XC16  X     VSS   sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
 
 * R_d, one unit from X to Y
-XR1   X     Y     VSS   sky130_fd_pr__res_xhigh_po_1p41 l=4.885
+XR1   X     Y     VSS   sky130_fd_pr__res_xhigh_po_1p41 l=3.505
 
 * Junction areas are those of unshared fingers, so a schematic run
 * does not understate the load on X. LVS ignores them.
 
-* S1 charge switch
-XS1a  VREF1 CLK1  X     VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XS1b  VREF1 CLK1  X     VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XS1c  VREF1 CLK1  X     VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XS1d  VREF1 CLK1  X     VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* S1 charge switch, wide enough for C_d to settle to ten time constants
+* in phase I at ss (row sw_s1_ron of the primitives sign-off)
+XS1a  VREF1 CLK1  X     VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS1b  VREF1 CLK1  X     VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS1c  VREF1 CLK1  X     VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS1d  VREF1 CLK1  X     VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS1e  VREF1 CLK1  X     VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS1f  VREF1 CLK1  X     VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* S1D dummy on X, driven by CLK1B: four fingers of 1.25 um against the
-* four of 3.5 um of S1, 36 % of its width rather than half. At tt the step
-* that S1 and S1D leave on X at the end of phase I is -3.130 mV, -1.13 % of
-* T_d, and -10.852 mV (-3.91 %) with the dummy gate held at 0 V; in phase II
-* the dummy adds 14.09 fF to X. Figures from the studies rc_core_injection
-* and rc_core_load in benches/studies/, run by
-* tclsh benches/studies/run_studies.tcl on 2026-12-22.
-XS1Da X     CLK1B X     VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XS1Db X     CLK1B X     VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XS1Dc X     CLK1B X     VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XS1Dd X     CLK1B X     VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* S1D dummy on X, driven by CLK1B, two fingers of 1.6 um against the six
+* of 3 um of S1 rather than half its width, because its own load on X does
+* not follow the MiM corners.
+* C_z cancels the rest of the injection together with that load.
+XS1Da X     CLK1B X     VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XS1Db X     CLK1B X     VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * S2 at the grounded end of R_d
 XS2a  Y     CLK2  VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -57,9 +55,15 @@ XS2g  Y     CLK2  VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XS2h  Y     CLK2  VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS2i  Y     CLK2  VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS2j  Y     CLK2  VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2k  Y     CLK2  VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2l  Y     CLK2  VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * S3 sense and S4 reset
 XS3   X     CLK2  Z     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS4   Z     CLK1  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* C_z, reset to VSS by S4 in phase I
+XCZ1  Z     VSS   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCZ2  Z     VSS   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 .ends rc_core

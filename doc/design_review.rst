@@ -5,7 +5,7 @@ Design Review of the RCDD Feedback DAC
 1. Findings
 ===========
 
-The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and P1 to P3 were found while the project built rc_core and the sizing script. Q1 to Q9 are defects of the first work on main, found in the review of that work, and Q10 was found by running ``make`` on a clean clone while they were mended. Each is covered by a test; Q4 says where the test passes on the code as it first landed.
+The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and R13 to R18 from the review that followed the first sign-off runs of rc_core. P1 to P3 were found while the project built rc_core and the sizing script, and P4 while it built rc_core again for revision 3. Q1 to Q9 are defects of the first work on main, found in the review of that work, and Q10 was found by running ``make`` on a clean clone while they were mended. Each is covered by a test; Q4 says where the test passes on the code as it first landed.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - S2 in series with the discharging node puts 0.25 to 0.3 pF on it and moves the charge by 14 to 17 %.
      - high
      - S2 at the grounded end of R_d, sense switch S3 and reset switch S4, a budget term for capacitance on node x.
-     - rc_core is drawn with S2 at the grounded end, and the rc row of ``signoff/rcdd_dac.toml`` measures the discharge on the extracted cell. The first sign-off run of 2026-12-22 gives +6.6 % at tt, +6.0 % at ss and +7.3 % at ff against the limit of 3.23 %, so the row is not met and stands in ``signoff/pending`` (finding P3). The charge_error row is not built yet.
+     - rc_core is drawn with S2 at the grounded end, and the rc row of ``signoff/rcdd_dac.toml`` measures the width of Z on the extracted cell. It is met at revision 3 (R14). The charge_error row is not built yet.
    * - R4
      - One ZCD stage integrates the slow ramp, so its end delay exceeds its step delay by 0.57 to 0.70 ns at ss.
      - high
@@ -40,7 +40,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - The plan's corner factors left out the MiM dw term and the sheet-dependent tc1, so beta at ss had no margin.
      - high
      - Corner factors from the model expressions, an RC alpha delay from the R_d and C_d units, the budget printed at every corner.
-     - ``tests/sizing.test`` 2.1 and 2.2 compare the ss and ff factors with a hand calculation from the model expressions (1.132 and 0.847 from ``make sizing``). The beta and alpha rows are not built yet.
+     - Superseded by R13: the factors are now simulated. ``tests/sizing.test`` 2.4 still checks the model-text column with tc1 and tc2 against a hand calculation. The beta and alpha rows are not built yet.
    * - R6
      - The enable complement NAND(vc_b, D_b) is vc OR D, so current leaks outside the pulse.
      - high
@@ -60,7 +60,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - Planted faults that crash a measure or pass, and figures that depend on inner nets.
      - medium
      - Window end reported when no crossing is found, units found by model name and W and L, figures from bench-side nodes.
-     - rc part: ``tests/rc.test`` rc-no-crossing, rc-start-no-crossing and rc-crossing-past-window return the window end when z does not cross; ``tests/units.test`` finds the units by model name and W and L and fails on a missing device, a garbled line, an include or library card and an unknown element or dot card, each with its line number (units-garbled, units-include, units-lib, units-unknown-element, units-unknown-dot). The rd_open fault that would show it in a sign-off run is not planted yet (``unbuilt:fault:rd_open``). The pulse and jitter parts are not built.
+     - rc part: ``tests/rc.test`` rc-no-crossing, rc-start-no-crossing and rc-crossing-past-window return the window end when z does not cross; ``tests/units.test`` finds the units by model name and W and L and fails on a missing device, a garbled line, an include or library card and an unknown element or dot card, each with its line number (units-garbled, units-include, units-lib, units-unknown-element, units-unknown-dot). The rc driver now measures the width of Z, and ``tests/rc.test`` rc-no-rise, rc-no-fall, rc-no-reset and rc-fall-past-window cover a Z that never rises, never falls, was never reset or falls after the window. The faults cd_half, rd_open and rd_open_lvs of ``signoff/rcdd_dac.toml`` are caught by the rc row (-51.9 % and +278 % at ff) and by LVS in the sign-off run of 2026-12-22. The pulse and jitter parts are not built.
    * - R10
      - CI steps scaled to 2 cores take about 127 minutes.
      - medium
@@ -75,12 +75,42 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - R_d C_d is 1.575 of nominal at ss or ff, -40 C with high passives, so the pulse runs into the next edge.
      - low
      - None in this release, because 7.9 ns cannot fit between alpha and beta. The R_d trim of the next release is the mend.
-     - ``make sizing`` prints the budget at the crossings (R_d C_d 1.562 and no end latency left at ss_cold). The crossing study is not built yet.
+     - ``make sizing`` prints alpha and beta at the crossings from the simulated factors (beta 0.888 at ss_cold, where the delay cell is 1.66 of tt). The rc testbench has run at the two crossings of transistors against passives (R16). The rest of the crossing study is not built yet.
+   * - R13
+     - Simulated R_d C_d at ss is 1.324 of tt, not the 1.132 that the sizing script took from the model text, because ngspice applies no tc1 or tc2 to the res_xhigh_po body. With alpha 0.2 and T_d 5 ns, beta at ss is 0.947.
+     - high
+     - Corner factors from ngspice runs of one R_d unit and one C_d unit at every condition, with the kit loaded as the sign-off loads it. The model-text factor with tc1 and tc2 is printed beside them as not simulated. T_d is derived from the alpha and beta rows and is 3.595 ns at tt.
+     - ``tests/sizing.test`` 2.1 and 2.2 (ss and ff factors within 0.1 % of units that the test simulates itself), 2.3, 2.5 (simulated R_d flat over temperature, tc column not) and 1.3 (T_d against a hand calculation from the printed factors). ``make sizing`` of 2026-12-22 gives 1.3232 at ss and 0.7310 at ff. The pulse_end_beta row is not built yet.
+   * - R14
+     - Node x of the extracted rc_core carries 66 fF besides C_d, and the discharge runs 6 to 7 % long.
+     - high
+     - The S1 dummy is cut to two fingers of 1.6 um. C_z, two MiM units of 4.0 um reset to VSS by S4 in phase I, cancels the rest by charge sharing. The rc row is tightened to +-1.5 %.
+     - The rc row of ``signoff/rcdd_dac.toml``: -0.02 % at tt, +0.24 % at ss and -0.34 % at ff in the sign-off run of 2026-12-22, after four recorded attempts (rc_core report, section 3). ``tclsh benches/studies/x_load.tcl`` gives 62.4 fF on x besides C_d by element (section 2). ``tests/rc.test`` rc-driver-hand-width checks the driver within 0.5 % of a hand calculation on a netlist with ideal switches. On the extracted cell the hand time constant is within 0.07 % of a fit of the simulated x (section 5).
+   * - R15
+     - An RC-loaded delay cell spreads by 2.05 from ff to ss, more than R_d C_d, so T_d of 4.0 ns gives beta near 0.88 at ss.
+     - high
+     - The sizing script simulates a delay cell (inverter, one R_d unit, one C_d unit, detecting inverter) at every condition and derives T_d from its spread and from the lengthening at ss.
+     - ``tests/sizing.test`` 6.7 (spread 2.05 and T_d 4.0 ns give beta 0.8935 at ss, reported as a miss), 2.6, 6.1 to 6.3. ``make sizing`` of 2026-12-22 gives a spread of 2.059 and 2.20 % of lengthening at ss. The delay cell primitive and the pulse_end_beta row are not built yet.
+   * - R16
+     - C_z was tuned on the time from the S2 release to the fall of z, while the ZCD sees the width of z above VREF2, which is shorter by the lag of z behind S3 at its rise.
+     - high
+     - The rc figure is the width of z above VREF2 from its rising to its falling crossing. S3 stays at 1 um, so the lags at both crossings nearly cancel.
+     - The rc row (R14). ``tests/rc.test`` rc-width, rc-width-slow-rise and rc-rise-at-gate-edge. The rc testbench at the two crossings of transistors against passives gives +1.83 % at ss_fastpass and -1.36 % at ff_slowpass (rc_core report, section 4). The miss at ss_fastpass stands in ``signoff/pending`` under ``unbuilt:study:crossings``.
+   * - R17
+     - Offset storage in phase I conflicts with z held at VSS by S4.
+     - high
+     - The offset is stored at the reset level, with the reference input held at VSS in phase I and switched to VREF2 on the clk2 edge.
+     - Not covered yet, zcd is not built (``unbuilt:zcd``). The rc testbench already starts z at 0.3 V, so the reset by S4 is exercised (``tests/rc.test`` rc-driver-no-reset).
+   * - R18
+     - The charge budget did not add up at the new operating point. A ZCD skew of 100 ps is 3.8 % of T_d at ff, and the offset term was taken at the wrong start level.
+     - medium
+     - Every term is a share of the T_d of its corner, and the sizing script sums the design rules per corner. The offset term uses V0 = 0.366 V and the crossing slope counts C_z (33.80 mV/ns).
+     - ``tests/sizing.test`` 6.4 (systematic 2.5005 % fails), 6.5 (random 2.3011 % fails), 6.6, 6.9, 7.1 to 7.6 and 1.13. ``make sizing`` of 2026-12-22 gives 2.4045 % systematic at every corner and 1.8856 % random. The zcd rows are not built yet.
    * - N1
-     - The ZCD input offset is missing from the charge budget. The PMOS pair of the sizing file, 4 um by 0.18 um (0.72 um2 of gate, near the most that the 10 fF limit on node z leaves), has an offset sigma of 10.53 mV at tt over 40 mismatch samples, so at the crossing slope of 27.73 mV/ns 3 sigma moves the pulse end by 1139 ps, 22.8 % of the 5 ns T_d. Both signs share the ZCD pulse, so polarity_mismatch cannot see it.
+     - The ZCD input offset is missing from the charge budget. The PMOS pair of the sizing file, 4 um by 0.18 um (0.72 um2 of gate, near the most that the 10 fF limit on node z leaves), has an offset sigma of 10.53 mV at tt over 40 mismatch samples, so at the crossing slope of 27.73 mV/ns 3 sigma moved the pulse end by 1139 ps, 22.8 % of the 5 ns T_d of revision 2. Both signs share the ZCD pulse, so polarity_mismatch cannot see it.
      - high
      - The offset is a budget term. The ZCD must cancel its offset in phase I, because a pair large enough to meet 5 % alone breaks the C_z limit. A project row for charge error over 40 mismatch samples at each corner, mean and 3 sigma within 5 %, comes with zcd.
-     - ``tclsh benches/studies/run_studies.tcl`` of 2026-12-22: mean 0.06 mV, sigma 10.53 mV, 3 sigma shift 1139 ps. A hand figure from the kit's Pelgrom coefficient, sqrt(2) times 5.856 mV um over sqrt(W L), gives 9.76 mV (run over hand 1.08). The row is listed as ``unbuilt:row:zcd_offset_charge`` and zcd as ``unbuilt:zcd``.
+     - ``tclsh benches/studies/run_studies.tcl`` of 2026-12-22 at revision 3: mean 0.06 mV, sigma 10.53 mV, 3 sigma shift 934 ps at the 33.80 mV/ns that the sizing script now gives with C_z, 26.0 % of the 3.595 ns T_d. A hand figure from the kit's Pelgrom coefficient, sqrt(2) times 5.856 mV um over sqrt(W L), gives 9.76 mV (run over hand 1.08). The row is listed as ``unbuilt:row:zcd_offset_charge`` and zcd as ``unbuilt:zcd``.
    * - N2
      - The quantizer input common mode has no value in volts. An NMOS StrongARM pair at the integrator common mode of 0.5 V carries 70 nA at tt and 131 nA at ss, 85 C for 2 um of width with its source at 0 V, far below threshold.
      - high
@@ -89,18 +119,23 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
    * - P1
      - S1 must settle 1 pF to 10 time constants in about 1.7 ns, so it is about 16 um wide, and its channel and overlap charge on C_d alone would shift T_d by several percent against a 1 % budget.
      - high
-     - A dummy switch on node x driven by CLK1B takes up most of the injected charge. It is drawn at 36 % of the width of S1 (four fingers of 1.25 um against four of 3.5 um) rather than half, because its own capacitance on x lengthens the discharge in phase II. clkgen must provide CLK1B.
-     - The rc_core_injection study of ``tclsh benches/studies/run_studies.tcl`` (2026-12-22, tt, x at 0.4 V) gives a step on x of -3.130 mV (-1.13 % of T_d) with the dummy and -10.852 mV (-3.91 %) with the dummy gate held at 0 V; the rc_core_load study gives 14.09 fF of dummy capacitance on x in phase II. The 1 % budget is not met by the injection alone, and the rc row that holds it is pending (P3). CLK1B is listed with ``unbuilt:clkgen``.
+     - A dummy switch on node x driven by CLK1B takes up part of the injected charge. At revision 3 S1 has six fingers of 3 um and the dummy two fingers of 1.6 um, 18 % of the width of S1 rather than half, because the load of the dummy on x does not follow the MiM corners. C_z cancels the rest of the injection together with that load (R14). clkgen must provide CLK1B.
+     - The rc row at tt, ss and ff (R14). The rc_core_injection study of ``tclsh benches/studies/run_studies.tcl`` (2026-12-22, revision 3 sizes, tt, x at 0.4 V) gives a step on x of -8.777 mV (-3.17 % of T_d) with the dummy and -13.735 mV (-4.95 %) with the dummy gate held at 0 V. With the dummy the width moved by 0.6 % from ss to ff in the scratch runs that chose the sizes, and by 1.4 % without it (rc_core report, section 3). CLK1B is listed with ``unbuilt:clkgen``.
    * - P2
      - The kit gives a pfet_01v8 threshold of 0.87 V at ss, 85 C for L of 0.35 um, so the headroom inequality misses by 52 mV.
      - high
-     - The ZCD pair is sized at L of 0.18 um, which passes at every locked corner with 64 mV at ss. The ss_cold crossing still misses by 161 mV and is left to the crossing study.
+     - The ZCD pair is sized at L of 0.18 um, which passes at every locked corner with 68 mV at ss in ``make sizing`` of 2026-12-22, whose threshold decks now read the kit as the sign-off does. The ss_cold crossing still misses by 168 mV and is left to the crossing study.
      - ``tests/sizing.test`` 3.1 and 3.4, ``make sizing`` headroom table.
    * - P3
      - The extracted rc_core has 29 fF of wiring from node x to VSS, 23 fF of which the MiM array alone shows at the narrowest top contact (prim_mim_cd in the primitives run), and 3 fF to VREF1; with the junction and overlap capacitance of the switches, 29.19 fF in the rc_core_load study (S1 11.44 fF, its dummy 14.09 fF, S3 2.83 fF, S4 through S3 0.83 fF; tt, 27 C, phase II, x at 0.3 V, 1 MHz), node x carries about 61 fF besides C_d. The charge budget allows 10 fF, so the discharge runs 6 to 7 % long.
      - high
-     - Not fixed. A smaller fringe per unit (larger units or a top contact that keeps metal4 off the bottom plate), a shorter x route, and a design cancellation of the remaining systematic part are the candidates; none has been tried in a recorded attempt yet.
-     - First sign-off run of 2026-12-22 (rc row +6.6 % tt, +6.0 % ss, +7.3 % ff). Listed as ``rcdd_dac:spec:rc``.
+     - Fixed at revision 3 by cancellation (R14). The 23.4 fF inside the C_d array is the fringe of its units and stays. The S1 dummy was cut, and C_z cancels what remains on x.
+     - The rc row, met in the sign-off run of 2026-12-22 (R14). The attempts are recorded in the rc_core report, section 3.
+   * - P4
+     - In the extracted rc_core the two S1D fingers carry 5.54 um2 of junction, 4.78 um2 of it on one finger, while the same two fingers extracted alone with source and drain joined carry 1.52 um2. About 8 fF of the load on x may therefore be an effect of this layout or of its extraction that silicon would not show.
+     - medium
+     - None yet, the cause has not been found. C_z is trimmed on the extracted figure, so without that load the width would move by about -0.7 %, still inside the rc row.
+     - rc_core report, section 2. Not covered by a test.
    * - Q1
      - README section 5 was the literal text CI_TIME_TABLE while R10 said that both CI times were recorded.
      - medium

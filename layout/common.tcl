@@ -44,3 +44,16 @@ proc layout_finish {name} {
     cd $::root
     quit -noprompt
 }
+
+# NMOS switch primitive cell at a sizing point, ports A B G VSS
+proc switch_cell {name width_key fingers_key} {
+    layout_begin $name
+    set nmos [list w  [dict get $::sizing_params $width_key] \
+                   l  [dict get $::sizing_params switch_l_um] \
+                   nf [dict get $::sizing_params $fingers_key]]
+    set switch [switch_draw [string map {prim_sw_ {}} $name] 0 0 -nmos $nmos]
+    foreach {terminal port} {a A b B gate_n G vss VSS} {
+        draw::port [dict get $switch $terminal] $port
+    }
+    layout_finish $name
+}

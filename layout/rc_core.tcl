@@ -204,6 +204,48 @@ square_via via2 metal2 metal3 $tie_x $tie_y
 draw::via1_column $tie_x [expr {$tie_y - $via1 / 2.0}] [expr {$tie_y + $via1 / 2.0}]
 
 # ------------------------------------------------------------------
+# C_z array below the bank
+# ------------------------------------------------------------------
+
+# The array is planned at the origin first, so that its top exit can be
+# set under the Z band before anything is drawn.
+set cz_options [dict create \
+    w [dict get $sizing_params cz_unit_w_um] l [dict get $sizing_params cz_unit_l_um] \
+    rows [dict get $sizing_params cz_rows] cols [dict get $sizing_params cz_cols] \
+    map {} gap_x 1.8 gap_y 1.6 frame 1.0 cover 0 bus 0.6 exit top name cz labels {}]
+set cz_plan [mim_array::plan 0 0 $cz_options]
+set cz_plan_exit [dict get $cz_plan tops top box]
+lassign [dict get $cz_plan bbox] - - - cz_height
+set z_x [box_centre_x $z_band]
+set cz_x [draw::snap [expr {$z_x - [box_centre_x $cz_plan_exit]}]]
+set cz_top [expr {min([lindex $rd_bbox 1], [lindex $rail 1]) - 2.0}]
+set cz_y [draw::snap [expr {$cz_top - $cz_height}]]
+set cz [mim_array $cz_x $cz_y \
+    -w    [dict get $sizing_params cz_unit_w_um] \
+    -l    [dict get $sizing_params cz_unit_l_um] \
+    -rows [dict get $sizing_params cz_rows] \
+    -cols [dict get $sizing_params cz_cols] \
+    -exit top \
+    -name cz]
+set cz_exit  [dict get $cz tops top box]
+set cz_frame [lindex [dict get $cz frame] 1]
+
+# top plate up to the Z band
+set cz_stack_y [expr {[lindex $cz_exit 3] + 1.0}]
+draw::paint metal4 [lindex $cz_exit 0] [lindex $cz_exit 1] [lindex $cz_exit 2] [expr {$cz_stack_y + 0.3}]
+square_via via3 metal3 metal4 $z_x $cz_stack_y
+set z_y [expr {([lindex $z_band 1] + [lindex $z_band 3]) / 2.0}]
+draw::paint metal3 [expr {$z_x - $half_wire}] $cz_stack_y [expr {$z_x + $half_wire}] $z_y
+square_via via2 metal2 metal3 $z_x $z_y
+
+# bottom plate to the rail under S1
+set cz_tie_x [box_centre_x $bank(s1.bbox)]
+draw::paint metal3 [expr {$cz_tie_x - $half_wire}] [expr {[lindex $cz_frame 3] - 0.5}] \
+    [expr {$cz_tie_x + $half_wire}] $tie_y
+square_via via2 metal2 metal3 $cz_tie_x $tie_y
+draw::via1_column $cz_tie_x [expr {$tie_y - $via1 / 2.0}] [expr {$tie_y + $via1 / 2.0}]
+
+# ------------------------------------------------------------------
 # clock tracks
 # ------------------------------------------------------------------
 

@@ -91,6 +91,16 @@ proc mim_array::plan {x y options} {
     }
     set nets [nets $map $rows $cols]
 
+    # exit side of a single top-plate net
+    set exit [dict get $options exit]
+    if {$exit ni {bottom top}} {
+        error "mim_array: exit must be bottom or top, got '$exit'"
+    }
+    if {$exit eq "top" && [llength $nets] > 1} {
+        error "mim_array: exit top needs a map of one net, map has [llength $nets] ($nets)"
+    }
+    set sides [expr {$exit eq "top" ? {top} : {bottom top}}]
+
     # The generator always draws its own bottom-plate via3 strip to the
     # right of capm, so the column gap must clear that strip. The row gap
     # holds one bus clear of the strip ends.
@@ -216,7 +226,7 @@ proc mim_array::plan {x y options} {
 
     # buses, stubs and exits
     set tops [dict create]
-    foreach net $nets side {bottom top} {
+    foreach net $nets side $sides {
         if {$net eq ""} {
             continue
         }
@@ -281,7 +291,7 @@ proc mim_array::plan {x y options} {
 # array in the edit cell
 proc mim_array {x y args} {
     set options [draw::options mim_array [dict create w 5.42 l 5.42 rows 1 cols 1 map {} \
-        gap_x 1.8 gap_y 1.6 frame 1.0 cover 0 bus 0.6 name cap labels {}] $args]
+        gap_x 1.8 gap_y 1.6 frame 1.0 cover 0 bus 0.6 exit bottom name cap labels {}] $args]
     set plan [mim_array::plan $x $y $options]
     set w    [dict get $options w]
     set l    [dict get $options l]

@@ -11,6 +11,8 @@ set inputs [dict create \
     fs_hz                 100e6 \
     alpha                 0.2 \
     beta                  0.7 \
+    alpha_target          0.16 \
+    beta_target           0.84 \
     vref1_v               0.4 \
     vref2_v               0.2 \
     vrefp_v               0.8 \
@@ -25,15 +27,26 @@ set inputs [dict create \
     rd_units              1 \
     rf_units              4 \
     ci_units              16 \
-    s1_w_um               3.5 \
-    s1_fingers            4 \
-    s1d_w_um              1.25 \
-    s1d_fingers           4 \
+    cz_unit_w_um          4.0 \
+    cz_unit_l_um          4.0 \
+    cz_rows               1 \
+    cz_cols               2 \
+    cx_extra_ff           62.4 \
+    cz_load_ff            77.1 \
+    s1_w_um               3.0 \
+    s1_fingers            6 \
+    s1d_w_um              1.6 \
+    s1d_fingers           2 \
     s2_w_um               4 \
-    s2_fingers            10 \
+    s2_fingers            12 \
     s3_w_um               1 \
     s4_w_um               1 \
     switch_l_um           0.15 \
+    cell_driver_wn_um     2.0 \
+    cell_driver_wp_um     4.0 \
+    cell_detector_wn_um   0.42 \
+    cell_detector_wp_um   0.84 \
+    cell_l_um             0.15 \
     zcd_ibias_ua          10 \
     zcd_total_ua          150 \
     zcd_pair_w_um         4 \
@@ -46,12 +59,36 @@ set inputs [dict create \
     start_latency_tt_ns   0.20 \
     start_latency_ss_ns   0.25 \
     start_latency_ff_ns   0.10 \
+    end_latency_tt_ns     0.10 \
+    end_latency_ss_ns     0.20 \
+    end_latency_ff_ns     0.10 \
     alpha_min             0.15 \
     beta_max              0.85 \
+    row_margin            0.01 \
+    rc_row_pct            1.0 \
+    s2_ron_ohm            25 \
+    zcd_skew_pct          1.0 \
+    charge_time_constants 10 \
+    steering_ron_ohm      100 \
+    body_coefficient_pct  -0.1 \
+    gate_asymmetry_pct    0.3 \
+    storage_switch_pct    0 \
+    systematic_limit_pct  2.5 \
+    zcd_offset_sigma_mv   0.75 \
+    v0_v                  0.366 \
+    mismatch_pct          0.3 \
+    random_limit_pct      2.3 \
+    td_override_ns        0 \
+    cell_spread_override  0 \
+    sizing_passes         6 \
     grid_um               0.005 \
     model_dir             [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
                               sky130A libs.tech combined] \
 ]
+
+# td_override_ns and cell_spread_override are test and study inputs, and 0
+# derives the value. A spread sets the ss cell factor to that multiple of
+# the ff cell factor, and a T_d replaces the derived pulse width.
 
 # ------------------------------------------------------------------
 # conditions: three locked corners and four crossings
@@ -67,6 +104,7 @@ set conditions {
     ss_fastpass  ss   low   low    85     1.62
     ff_slowpass  ff   high  high  -40     1.98
 }
+set locked {tt ss ff}
 
 # ------------------------------------------------------------------
 # helpers
@@ -90,6 +128,178 @@ proc read_text {path} {
     close $channel
     return $text
 }
+
+# ------------------------------------------------------------------
+# budget and pulse arithmetic
+# ------------------------------------------------------------------
+
+namespace eval sizing {
+    variable tolerance 1e-9
+}
+
+# Terms of section 5.1 at one condition, in percent of its T_d, each as
+# name, kind (spread for a term of either sign, signed otherwise) and value
+proc sizing::systematic_terms {settings r_unit_ohm} {
+    dict with settings {}
+    set rd_ohm [expr {$rd_units * $r_unit_ohm}]
+    set rf_ohm [expr {$rf_units * $r_unit_ohm}]
+    return [list \
+        rc_row          spread $rc_row_pct \
+        s2_on           signed [expr {100.0 * $s2_ron_ohm / $rd_ohm}] \
+        zcd_skew        spread $zcd_skew_pct \
+        incomplete      signed [expr {-100.0 * exp(-$charge_time_constants)}] \
+        steering_on     signed [expr {-100.0 * $steering_ron_ohm / $rf_ohm}] \
+        body_coeff      signed $body_coefficient_pct \
+        gate_asymmetry  spread $gate_asymmetry_pct \
+        storage_switch  signed $storage_switch_pct]
+}
+
+# Systematic terms add linearly. The upper sum takes every spread term at
+# its plus side, the lower at its minus side, and the total is the larger
+# magnitude of the two.
+proc sizing::systematic {terms} {
+    set upper 0.0
+    set lower 0.0
+    foreach {name kind value} $terms {
+        switch -- $kind {
+            spread {
+                set upper [expr {$upper + abs($value)}]
+                set lower [expr {$lower - abs($value)}]
+            }
+            signed {
+                set upper [expr {$upper + $value}]
+                set lower [expr {$lower + $value}]
+            }
+            default {
+                error "budget term $name has kind $kind, not spread or signed"
+            }
+        }
+    }
+    return [dict create upper $upper lower $lower total [expr {max(abs($upper), abs($lower))}]]
+}
+
+# Random terms are independent 3 sigma figures, so they add as a root sum of squares
+proc sizing::random {settings} {
+    dict with settings {}
+    set offset [expr {100.0 * 3 * $zcd_offset_sigma_mv * 1e-3 / ($vref2_v * log($v0_v / double($vref2_v)))}]
+    return [dict create offset $offset total [expr {sqrt($offset ** 2 + $mismatch_pct ** 2)}]]
+}
+
+# Name of the greatest value, the first one on a tie
+proc sizing::worst {values} {
+    set found ""
+    dict for {name value} $values {
+        if {$found eq "" || $value > [dict get $values $found]} {
+            set found $name
+        }
+    }
+    return $found
+}
+
+proc sizing::verdict {alpha beta alpha_min beta_max margin} {
+    variable tolerance
+    set row    [expr {$alpha >= $alpha_min - $tolerance && $beta <= $beta_max + $tolerance}]
+    set design [expr {$alpha >= $alpha_min + $margin - $tolerance && $beta <= $beta_max - $margin + $tolerance}]
+    return [dict create row $row margin $design]
+}
+
+# Locked conditions that miss a design margin, in the order given
+proc sizing::locked_misses {verdicts locked} {
+    set misses {}
+    dict for {name verdict} $verdicts {
+        if {$name in $locked && ![dict get $verdict margin]} {
+            lappend misses $name
+        }
+    }
+    return $misses
+}
+
+# Operating point from the unit and cell figures of each condition
+# (r_ohm, c_ff, rise_ns, fall_ns). tt, ss and ff must be present, and
+# the other conditions are evaluated where their figures are given.
+proc sizing::design {settings conditions figures} {
+    dict with settings {}
+    set ts_ns [expr {1e9 / $fs_hz}]
+    foreach corner {tt ss ff} {
+        if {![dict exists $figures $corner]} {
+            error "no unit and cell figures at $corner"
+        }
+    }
+
+    # factors against tt
+    set reference [dict get $figures tt]
+    set rc_tt   [expr {[dict get $reference r_ohm] * [dict get $reference c_ff]}]
+    set cell_tt [expr {([dict get $reference rise_ns] + [dict get $reference fall_ns]) / 2.0}]
+    set entries [dict create]
+    foreach {name fet res cap temp_c vdd_v} $conditions {
+        if {![dict exists $figures $name]} {
+            continue
+        }
+        set figure [dict get $figures $name]
+        set cell_ns [expr {([dict get $figure rise_ns] + [dict get $figure fall_ns]) / 2.0}]
+        set sums [systematic [systematic_terms $settings [dict get $figure r_ohm]]]
+        dict set entries $name [dict merge $figure [dict create \
+            fet $fet res $res cap $cap temp_c $temp_c vdd_v $vdd_v \
+            cf_rd   [expr {[dict get $figure r_ohm] / [dict get $reference r_ohm]}] \
+            cf_cd   [expr {[dict get $figure c_ff] / [dict get $reference c_ff]}] \
+            cf_rdcd [expr {[dict get $figure r_ohm] * [dict get $figure c_ff] / $rc_tt}] \
+            cell_ns $cell_ns \
+            cf_cell [expr {$cell_ns / $cell_tt}] \
+            upper   [dict get $sums upper] \
+            lower   [dict get $sums lower] \
+            total   [dict get $sums total] \
+            start_latency_ns [dict get $settings start_latency_${fet}_ns] \
+            end_latency_ns   [dict get $settings end_latency_${fet}_ns]]]
+    }
+    if {$cell_spread_override > 0} {
+        dict set entries ss cf_cell [expr {$cell_spread_override * [dict get $entries ff cf_cell]}]
+    }
+
+    # alpha delay that puts alpha at ff on its target
+    set alpha_delay_ns [expr {($alpha_target * $ts_ns - $start_latency_ff_ns) / [dict get $entries ff cf_cell]}]
+    if {$alpha_delay_ns <= 0} {
+        error "alpha_target x Ts is shorter than start_latency_ff_ns ($start_latency_ff_ns ns)"
+    }
+
+    # widest pulse with beta at ss on its target
+    set ss [dict get $entries ss]
+    set alpha_ss [expr {($alpha_delay_ns * [dict get $ss cf_cell] + [dict get $ss start_latency_ns]) / $ts_ns}]
+    set lengthening_ss [expr {[dict get $ss upper] / 100.0}]
+    if {$td_override_ns > 0} {
+        set td_ns $td_override_ns
+    } else {
+        set td_ns [expr {($beta_target - $alpha_ss) * $ts_ns - [dict get $ss end_latency_ns]}]
+        set td_ns [expr {$td_ns / ([dict get $ss cf_rdcd] * (1 + $lengthening_ss))}]
+    }
+    if {$td_ns <= 0} {
+        error "no pulse width fits: alpha at ss is [format %.3f $alpha_ss] against beta_target $beta_target"
+    }
+
+    # every condition
+    dict for {name entry} $entries {
+        set alpha_start [expr {($alpha_delay_ns * [dict get $entry cf_cell] + [dict get $entry start_latency_ns]) / $ts_ns}]
+        set td_corner   [expr {$td_ns * [dict get $entry cf_rdcd]}]
+        set stretched   [expr {$td_corner * (1 + [dict get $entry upper] / 100.0)}]
+        set beta_end    [expr {$alpha_start + ($stretched + [dict get $entry end_latency_ns]) / $ts_ns}]
+        dict set entries $name alpha_start $alpha_start
+        dict set entries $name td_corner_ns $td_corner
+        dict set entries $name beta_end $beta_end
+        dict set entries $name end_latency_max_ns [expr {($beta_max - $alpha_start) * $ts_ns - $stretched}]
+        dict set entries $name verdict [verdict $alpha_start $beta_end $alpha_min $beta_max $row_margin]
+    }
+
+    return [dict create ts_ns $ts_ns td_ns $td_ns alpha_delay_ns $alpha_delay_ns cell_tt_ns $cell_tt \
+        spread [expr {[dict get $entries ss cf_cell] / [dict get $entries ff cf_cell]}] \
+        lengthening_ss $lengthening_ss entries $entries]
+}
+
+# The procedures above are also read by the tests, which stop here
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches rc.tcl]
 
 # ------------------------------------------------------------------
 # command line and input overrides
@@ -144,12 +354,16 @@ dict for {key value} $inputs {
 }
 
 set positive_keys {
-    fs_hz vref1_v vref2_v vrefp_v vcm_v vrefn_v
+    fs_hz alpha_target beta_target vref1_v vref2_v vrefp_v vcm_v vrefn_v
     cd_unit_w_um cd_unit_l_um cd_units cd_rows cd_cols
-    rd_unit_w_um rd_units rf_units ci_units
+    rd_unit_w_um rd_units rf_units ci_units cz_unit_w_um cz_unit_l_um cz_rows cz_cols
     s1_w_um s1_fingers s1d_w_um s1d_fingers s2_w_um s2_fingers s3_w_um s4_w_um switch_l_um
-    zcd_ibias_ua zcd_total_ua zcd_pair_w_um zcd_pair_l_um zcd_vov_v zcd_tail_v
-    zcd_probe_source_v start_latency_tt_ns start_latency_ss_ns start_latency_ff_ns grid_um
+    cell_driver_wn_um cell_driver_wp_um cell_detector_wn_um cell_detector_wp_um cell_l_um
+    zcd_ibias_ua zcd_total_ua zcd_pair_w_um zcd_pair_l_um zcd_vov_v zcd_tail_v zcd_probe_source_v
+    start_latency_tt_ns start_latency_ss_ns start_latency_ff_ns
+    end_latency_tt_ns end_latency_ss_ns end_latency_ff_ns
+    charge_time_constants systematic_limit_pct zcd_offset_sigma_mv v0_v random_limit_pct
+    sizing_passes grid_um
 }
 foreach key $positive_keys {
     if {[dict get $inputs $key] <= 0} {
@@ -157,7 +371,20 @@ foreach key $positive_keys {
     }
 }
 
-set count_keys {cd_units cd_rows cd_cols rd_units rf_units ci_units s1_fingers s1d_fingers s2_fingers}
+set non_negative_keys {
+    cx_extra_ff cz_load_ff row_margin rc_row_pct s2_ron_ohm zcd_skew_pct steering_ron_ohm
+    gate_asymmetry_pct mismatch_pct td_override_ns cell_spread_override
+}
+foreach key $non_negative_keys {
+    if {[dict get $inputs $key] < 0} {
+        fail "input $key must not be negative, got [dict get $inputs $key]"
+    }
+}
+
+set count_keys {
+    cd_units cd_rows cd_cols rd_units rf_units ci_units cz_rows cz_cols
+    s1_fingers s1d_fingers s2_fingers sizing_passes
+}
 foreach key $count_keys {
     if {![string is wide -strict [dict get $inputs $key]]} {
         fail "input $key must be a whole count, got [dict get $inputs $key]"
@@ -175,8 +402,20 @@ if {$beta <= $alpha} {
 if {$beta >= 1} {
     fail "input beta must be below 1, got $beta"
 }
+if {$alpha * 1e9 / $fs_hz <= $start_latency_tt_ns} {
+    fail "alpha x Ts is shorter than start_latency_tt_ns ($start_latency_tt_ns ns)"
+}
+if {$beta_target <= $alpha_target || $beta_target >= 1} {
+    fail "inputs alpha_target < beta_target < 1 must hold, got $alpha_target $beta_target"
+}
+if {$alpha_target * 1e9 / $fs_hz <= $start_latency_ff_ns} {
+    fail "alpha_target x Ts is shorter than start_latency_ff_ns ($start_latency_ff_ns ns)"
+}
 if {$vref1_v / double($vref2_v) <= 1} {
     fail "input vref1_v / vref2_v must be above 1, got $vref1_v / $vref2_v"
+}
+if {!($v0_v > $vref2_v && $v0_v <= $vref1_v)} {
+    fail "input v0_v must lie above vref2_v and at most vref1_v, got $v0_v"
 }
 if {!($vrefp_v > $vcm_v && $vcm_v > $vrefn_v)} {
     fail "inputs vrefp_v > vcm_v > vrefn_v must hold, got $vrefp_v $vcm_v $vrefn_v"
@@ -371,130 +610,321 @@ proc capacitor_ff {switches w_um l_um} {
     return [expr {[dict get $switches sw_cap_mim_ca] * $wc * $lc * 1e15}]
 }
 
-# ------------------------------------------------------------------
-# operating point at the reference condition
-# ------------------------------------------------------------------
-
-set reference       [corner_switches tt nom nom]
-set reference_temp  $body_tnom
-
-set ts_ns           [expr {1e9 / $fs_hz}]
-set td_ns           [expr {($beta - $alpha) * $ts_ns}]
-set log_ratio       [expr {log($vref1_v / double($vref2_v))}]
-set rdcd_target_ns  [expr {$td_ns / $log_ratio}]
-
-set cd_unit_ff      [capacitor_ff $reference $cd_unit_w_um $cd_unit_l_um]
-set cd_ff           [expr {$cd_units * $cd_unit_ff}]
-set rd_target_ohm   [expr {$rdcd_target_ns * 1e6 / $cd_ff / $rd_units}]
-
-# Solve L by bisection on the kit expression itself, so a change of its form needs no edit here
-set low_um  [expr {$grid_um}]
-set high_um 1000.0
-if {[resistor_ohm $reference $rd_unit_w_um $high_um $reference_temp] < $rd_target_ohm} {
-    fail "no rd unit length up to $high_um um reaches $rd_target_ohm ohm"
-}
-if {[resistor_ohm $reference $rd_unit_w_um $low_um $reference_temp] > $rd_target_ohm} {
-    fail "rd target $rd_target_ohm ohm is below the shortest unit, lower rd_units or raise cd"
-}
-for {set step 0} {$step < 200} {incr step} {
-    set middle_um [expr {($low_um + $high_um) / 2.0}]
-    if {[resistor_ohm $reference $rd_unit_w_um $middle_um $reference_temp] < $rd_target_ohm} {
-        set low_um $middle_um
-    } else {
-        set high_um $middle_um
+# Model text at every condition, reported beside the simulated factors
+foreach {name fet res cap temp_c vdd_v} $conditions {
+    dict set text_switches $name [corner_switches $fet $res $cap]
+    dict set condition_vdd $name $vdd_v
+    if {$name eq "tt"} {
+        set reference_temp $temp_c
     }
 }
-set rd_unit_l_um    [expr {round($low_um / $grid_um) * $grid_um}]
-set rd_unit_l_um    [format %.3f $rd_unit_l_um]
-set rd_unit_ohm     [resistor_ohm $reference $rd_unit_w_um $rd_unit_l_um $reference_temp]
-set rd_ohm          [expr {$rd_units * $rd_unit_ohm}]
-set rdcd_ns         [expr {$rd_ohm * $cd_ff * 1e-6}]
-set td_drawn_ns     [expr {$rdcd_ns * $log_ratio}]
-set slope_mv_per_ns [expr {$vref2_v * 1e3 / $rdcd_ns}]
+set reference_switches [dict get $text_switches tt]
 
-set rf_ohm          [expr {$rf_units * $rd_unit_ohm}]
-set vref3_v         [expr {$vrefp_v - $vcm_v}]
-set ifb_ua          [expr {$vref3_v / $rf_ohm * 1e6}]
-set q_fc            [expr {$ifb_ua * $td_drawn_ns}]
-set ci_ff           [expr {$ci_units * $cd_unit_ff}]
-set vint_mv         [expr {$vref3_v * $rdcd_ns * $log_ratio / ($rf_ohm * $ci_ff * 1e-6) * 1e3}]
-
-# ------------------------------------------------------------------
-# alpha delay chain
-# ------------------------------------------------------------------
-
-set alpha_delay_ns  [expr {$alpha * $ts_ns - $start_latency_tt_ns}]
-if {$alpha_delay_ns <= 0} {
-    fail "alpha x Ts is shorter than start_latency_tt_ns ($start_latency_tt_ns ns)"
+proc text_unit_ohm {length_um} {
+    global reference_switches reference_temp rd_unit_w_um
+    return [resistor_ohm $reference_switches $rd_unit_w_um $length_um $reference_temp]
 }
-set stage_ns        [expr {$rd_unit_ohm * $cd_unit_ff * 1e-6 * log(2)}]
-set delay_stages    [expr {max(1, round($alpha_delay_ns / $stage_ns))}]
 
-# ------------------------------------------------------------------
-# corner factors and budget
-# ------------------------------------------------------------------
-
-set cd_reference_ff $cd_unit_ff
-set budget [dict create]
-foreach {name fet res cap temp_c vdd_v} $conditions {
-    set switches [corner_switches $fet $res $cap]
-    set cf_rd   [expr {[resistor_ohm $switches $rd_unit_w_um $rd_unit_l_um $temp_c] / $rd_unit_ohm}]
-    set cf_cd   [expr {[capacitor_ff $switches $cd_unit_w_um $cd_unit_l_um] / $cd_reference_ff}]
-    set cf_rdcd [expr {$cf_rd * $cf_cd}]
-
-    set latency         [set start_latency_${fet}_ns]
-    set delay_corner    [expr {$alpha_delay_ns * $cf_rdcd}]
-    set alpha_start     [expr {($delay_corner + $latency) / $ts_ns}]
-    set td_corner       [expr {$td_drawn_ns * $cf_rdcd}]
-    set end_latency_max [expr {$beta_max * $ts_ns - $delay_corner - $td_corner}]
-
-    dict set budget $name [dict create fet $fet res $res cap $cap temp_c $temp_c vdd_v $vdd_v \
-        cf_rd $cf_rd cf_cd $cf_cd cf_rdcd $cf_rdcd latency_ns $latency delay_ns $delay_corner \
-        alpha_start $alpha_start td_ns $td_corner end_latency_max_ns $end_latency_max]
+# Solve L by bisection on the kit expression itself, so a change of its form needs no edit here
+proc solve_length {target_ohm} {
+    global grid_um
+    set low_um  $grid_um
+    set high_um 1000.0
+    if {[text_unit_ohm $high_um] < $target_ohm} {
+        fail "no rd unit length up to $high_um um reaches $target_ohm ohm"
+    }
+    if {[text_unit_ohm $low_um] > $target_ohm} {
+        fail "rd target $target_ohm ohm is below the shortest unit, lower rd_units or raise cd"
+    }
+    for {set step 0} {$step < 200} {incr step} {
+        set middle_um [expr {($low_um + $high_um) / 2.0}]
+        if {[text_unit_ohm $middle_um] < $target_ohm} {
+            set low_um $middle_um
+        } else {
+            set high_um $middle_um
+        }
+    }
+    return [format %.3f [expr {round($low_um / $grid_um) * $grid_um}]]
 }
 
 # ------------------------------------------------------------------
-# ZCD input pair threshold from ngspice
+# kit headers as the sign-off tool writes them
 # ------------------------------------------------------------------
+
+set library_file [file join $model_dir sky130.lib.spice]
+
+# Cards of one section of a model library, with whole paths
+proc library_section {path name} {
+    set cards {}
+    set inside 0
+    foreach line [split [read_text $path] "\n"] {
+        if {!$inside} {
+            set inside [regexp "^\\.lib\\s+$name\\s*$" $line]
+            continue
+        }
+        if {[regexp {^\.endl} $line]} {
+            return $cards
+        }
+        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word {"'}}]
+        switch -glob -- [lindex $words 0] {
+            .include { lappend cards ".include [file join [file dirname $path] [lindex $words 1]]" }
+            .lib     { lappend cards {*}[library_section [file join [file dirname $path] [lindex $words 1]] [lindex $words 2]] }
+            .*       { lappend cards $line }
+        }
+    }
+    fail "section $name not found in $path"
+}
+
+# The kit pairs its passive corners with typical transistors only, so the
+# sign-off tool swaps the res and cap files into the fet section. This does the same.
+proc kit_models {fet res cap} {
+    global library_file
+    set text [join [library_section $library_file $fet] "\n"]
+    if {$res ne "nom" || $cap ne "nom"} {
+        if {[string first res_nom $text] < 0} {
+            fail "section $fet of $library_file names no passive corner to replace"
+        }
+        set rescap [string map {nom typical} "res_${res}__cap_${cap}"]
+        set text [string map [list res_nom res_$res cap_nom cap_$cap res_typical__cap_typical $rescap] $text]
+    }
+    foreach {-> path} [regexp -all -line -inline {^\.include\s+(.*)$} $text] {
+        if {![file readable $path]} {
+            fail "the $fet $res $cap models include $path, which cannot be read"
+        }
+    }
+    return $text
+}
+
+proc kit_header {fet res cap temp_c vdd_v} {
+    return [join [list [kit_models $fet $res $cap] ".option seed=1" ".temp $temp_c" ".param vdd=$vdd_v"] "\n"]
+}
 
 if {[auto_execok ngspice] eq ""} {
-    fail "ngspice is not on PATH, the ZCD headroom check cannot run"
+    fail "ngspice is not on PATH, the sizing cannot run"
 }
-set library_file [file join $model_dir sky130.lib.spice]
 if {![file readable $library_file]} {
     fail "cannot read $library_file"
 }
+set headers [dict create]
+foreach {name fet res cap temp_c vdd_v} $conditions {
+    dict set headers $name [kit_header $fet $res $cap $temp_c $vdd_v]
+}
 
-set temp_root [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-set run_dir [file join $temp_root sizing_vth_[pid]_[clock clicks]]
-file mkdir $run_dir
+# ------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------
+
+set temp_root [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set run_root [file join $temp_root sizing_[pid]_[clock clicks]]
 set env(OMP_NUM_THREADS) 1
+set parallel_runs 4
 
-# One deck per fet corner, at most two ngspice runs at once
-proc vth_deck {fet temps} {
-    global run_dir library_file vref2_v zcd_probe_source_v zcd_probe_drain_v zcd_pair_w_um zcd_pair_l_um
-    set deck [file join $run_dir vth_$fet.cir]
-    set channel [open $deck w]
-    puts $channel "* pfet_01v8 threshold of the ZCD input pair, $fet"
-    puts $channel ".lib $library_file $fet"
-    puts $channel ".option num_threads=1"
-    puts $channel "vs s 0 $zcd_probe_source_v"
-    puts $channel "vg g 0 $vref2_v"
-    puts $channel "vd d 0 $zcd_probe_drain_v"
-    puts $channel "xm1 d g s s sky130_fd_pr__pfet_01v8 w=$zcd_pair_w_um l=$zcd_pair_l_um"
-    puts $channel ".control"
-    puts $channel "set num_threads=1"
-    foreach temp_c $temps {
-        puts $channel "option temp=$temp_c"
-        puts $channel "op"
-        puts $channel "let vth = @m.xm1.msky130_fd_pr__pfet_01v8\[vth\]"
-        puts $channel "echo \"vth_result $temp_c \$&vth\""
+# Runs each deck (name, text) in its own folder, at most four at once, and returns the logs
+proc run_decks {decks} {
+    global run_root parallel_runs
+    set logs [dict create]
+    set names [dict keys $decks]
+    for {set first 0} {$first < [llength $names]} {incr first $parallel_runs} {
+        set running {}
+        foreach name [lrange $names $first [expr {$first + $parallel_runs - 1}]] {
+            set folder [file join $run_root $name]
+            file mkdir $folder
+            rc::spiceinit $folder
+            set channel [open [file join $folder $name.sp] w]
+            puts -nonewline $channel [dict get $decks $name]
+            close $channel
+            lappend running $name [open |[list sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} \
+                sh $folder $name.sp $name.log] r]
+        }
+
+        # Every run of the group is waited for before a failure is reported
+        set problems {}
+        foreach {name channel} $running {
+            set deck_file [file join $run_root $name $name.sp]
+            set log_file  [file join $run_root $name $name.log]
+            set status [catch {close $channel}]
+            set log ""
+            if {[file exists $log_file]} {
+                set log [read_text $log_file]
+            }
+            if {$status} {
+                lappend problems "ngspice failed on $deck_file, see $log_file"
+            } elseif {[catch {rc::check_log $log $deck_file $log_file} message]} {
+                lappend problems $message
+            } else {
+                dict set logs $name $log
+            }
+        }
+        if {[llength $problems]} {
+            fail [join $problems "\nsizing: "]
+        }
     }
-    puts $channel "quit"
-    puts $channel ".endc"
-    puts $channel ".end"
-    close $channel
-    return $deck
+    return $logs
+}
+
+proc log_figure {log name where} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value]
+        || ![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        fail "ngspice printed no $name in $where"
+    }
+    return $value
+}
+
+# One R_d unit with 1 mV across it (op), one C_d unit from its admittance
+# at 1 MHz (ac), and the delay cell on both edges (tran). Each edge has a
+# cell of its own that starts from its operating point, so neither edge
+# sees a discharge left over from the other.
+proc condition_deck {name length_um window_ns} {
+    global headers condition_vdd rd_model cd_unit_w_um cd_unit_l_um
+    global cell_driver_wn_um cell_driver_wp_um cell_detector_wn_um cell_detector_wp_um cell_l_um
+    set vdd_v [dict get $condition_vdd $name]
+    set half  [expr {$vdd_v / 2.0}]
+    set edge_at 0.200
+    set edge_to 0.250
+    set stop    [format %.3f [expr {$edge_to + $window_ns}]]
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    set driver   [list "w=$cell_driver_wn_um l=$cell_l_um" "w=$cell_driver_wp_um l=$cell_l_um"]
+    set detector [list "w=$cell_detector_wn_um l=$cell_l_um" "w=$cell_detector_wp_um l=$cell_l_um"]
+    set mim "sky130_fd_pr__cap_mim_m3_1 w=$cd_unit_w_um l=$cd_unit_l_um"
+
+    set lines [list \
+        "* delay cell and unit values at $name" \
+        [dict get $headers $name] \
+        "VDD vdd 0 $vdd_v" \
+        "VUP up 0 PWL(0 0 ${edge_at}n 0 ${edge_to}n $vdd_v)" \
+        "VDOWN down 0 PWL(0 $vdd_v ${edge_at}n $vdd_v ${edge_to}n 0)"]
+    foreach {edge source} {fall up rise down} {
+        lappend lines \
+            "* $edge edge: input shaping, delay cell and load" \
+            "XSN_$edge in_$edge $source 0 0 $nfet [lindex $driver 0]" \
+            "XSP_$edge in_$edge $source vdd vdd $pfet [lindex $driver 1]" \
+            "XDN_$edge a_$edge in_$edge 0 0 $nfet [lindex $driver 0]" \
+            "XDP_$edge a_$edge in_$edge vdd vdd $pfet [lindex $driver 1]" \
+            "XRD_$edge a_$edge x_$edge 0 $rd_model l=$length_um" \
+            "XCD_$edge x_$edge 0 $mim" \
+            "XTN_$edge out_$edge x_$edge 0 0 $nfet [lindex $detector 0]" \
+            "XTP_$edge out_$edge x_$edge vdd vdd $pfet [lindex $detector 1]" \
+            "XLN_$edge load_$edge out_$edge 0 0 $nfet [lindex $detector 0]" \
+            "XLP_$edge load_$edge out_$edge vdd vdd $pfet [lindex $detector 1]"
+    }
+    lappend lines \
+        "* units" \
+        "XRU ru 0 0 $rd_model l=$length_um" \
+        "VRU ru 0 dc 1m" \
+        "XCU cu 0 $mim" \
+        "VCU cu 0 dc 0 ac 1" \
+        ".control" \
+        "set num_threads=1" \
+        "op" \
+        "let r_unit_ohm = 1m / (-i(vru))" \
+        "print r_unit_ohm" \
+        "ac lin 1 1meg 1meg" \
+        "let c_unit_ff = 1e15 * imag(-i(vcu)) / (2 * pi * 1e6)" \
+        "print c_unit_ff" \
+        "tran 2p ${stop}n 0 1.5p" \
+        "meas tran fall_s trig v(in_fall) val=$half fall=1 targ v(out_fall) val=$half fall=1" \
+        "meas tran rise_s trig v(in_rise) val=$half rise=1 targ v(out_rise) val=$half rise=1" \
+        ".endc" \
+        ".end"
+    return [join $lines "\n"]
+}
+
+proc condition_figures {log where window_ns} {
+    set figures [dict create \
+        r_ohm   [log_figure $log r_unit_ohm $where] \
+        c_ff    [log_figure $log c_unit_ff $where] \
+        rise_ns [expr {[log_figure $log rise_s $where] * 1e9}] \
+        fall_ns [expr {[log_figure $log fall_s $where] * 1e9}]]
+    foreach edge {rise_ns fall_ns} {
+        set delay [dict get $figures $edge]
+        if {$delay <= 0 || $delay >= $window_ns} {
+            fail "delay cell $edge of $delay ns in $where lies outside its $window_ns ns window"
+        }
+    }
+    return $figures
+}
+
+# Window of each edge, wide against the unit time constant
+proc cell_window_ns {length_um} {
+    global reference_switches cd_unit_w_um cd_unit_l_um
+    set rc_ns [expr {[text_unit_ohm $length_um] * [capacitor_ff $reference_switches $cd_unit_w_um $cd_unit_l_um] * 1e-6}]
+    return [format %.3f [expr {max(1.5, 6 * $rc_ns)}]]
+}
+
+# ------------------------------------------------------------------
+# unit length, cell delays and T_d
+# ------------------------------------------------------------------
+
+# The first pass starts from the requested point on the model text. Each
+# later pass corrects the text target by the simulated over text ratio of
+# the unit, and the passes stop when the length repeats on its grid.
+set ts_ns        [expr {1e9 / $fs_hz}]
+set log_ratio    [expr {log($vref1_v / double($vref2_v))}]
+set td_requested [expr {($beta - $alpha) * $ts_ns}]
+set cd_text_ff   [capacitor_ff $reference_switches $cd_unit_w_um $cd_unit_l_um]
+set length_um    [solve_length [expr {$td_requested / $log_ratio * 1e6 / ($cd_units * $cd_text_ff) / $rd_units}]]
+
+set passes {}
+set settled 0
+for {set pass 1} {$pass <= $sizing_passes} {incr pass} {
+    set window_ns [cell_window_ns $length_um]
+    set decks [dict create]
+    foreach name $locked {
+        dict set decks pass${pass}_$name [condition_deck $name $length_um $window_ns]
+    }
+    set logs [run_decks $decks]
+    set figures [dict create]
+    foreach name $locked {
+        dict set figures $name [condition_figures [dict get $logs pass${pass}_$name] "pass $pass at $name" $window_ns]
+    }
+    if {[catch {sizing::design $inputs $conditions $figures} point]} {
+        fail $point
+    }
+
+    set r_tt [dict get $figures tt r_ohm]
+    set target_ohm [expr {[dict get $point td_ns] / $log_ratio * 1e6 / ($cd_units * [dict get $figures tt c_ff]) / $rd_units}]
+    set next_um [solve_length [expr {$target_ohm * [text_unit_ohm $length_um] / $r_tt}]]
+    lappend passes [list $pass $length_um [dict get $point td_ns] $r_tt $target_ohm $next_um]
+    if {$next_um == $length_um} {
+        set settled 1
+        break
+    }
+    set length_um $next_um
+}
+if {!$settled} {
+    fail "the R_d unit length did not settle on its $grid_um um grid within $sizing_passes passes\
+          (lengths [join [lmap row $passes {lindex $row 1}] {, }] um)"
+}
+set rd_unit_l_um $length_um
+
+# ------------------------------------------------------------------
+# crossings and ZCD input pair threshold
+# ------------------------------------------------------------------
+
+# The section is written out as cards, because ngspice reads every section
+# of the library file for a .lib card and takes seconds to do it.
+proc vth_deck {fet temps} {
+    global vref2_v zcd_probe_source_v zcd_probe_drain_v zcd_pair_w_um zcd_pair_l_um
+    set lines [list \
+        "* pfet_01v8 threshold of the ZCD input pair, $fet" \
+        [kit_models $fet nom nom] \
+        ".option num_threads=1" \
+        "vs s 0 $zcd_probe_source_v" \
+        "vg g 0 $vref2_v" \
+        "vd d 0 $zcd_probe_drain_v" \
+        "xm1 d g s s sky130_fd_pr__pfet_01v8 w=$zcd_pair_w_um l=$zcd_pair_l_um" \
+        ".control" \
+        "set num_threads=1"]
+    foreach temp_c $temps {
+        lappend lines \
+            "option temp=$temp_c" \
+            "op" \
+            "let vth = @m.xm1.msky130_fd_pr__pfet_01v8\[vth\]" \
+            "echo \"vth_result $temp_c \$&vth\""
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines "\n"]
 }
 
 set fet_temps [dict create]
@@ -504,34 +934,97 @@ foreach {name fet res cap temp_c vdd_v} $conditions {
     }
 }
 
-set vth [dict create]
-set fets [dict keys $fet_temps]
-for {set first 0} {$first < [llength $fets]} {incr first 2} {
-    set running {}
-    foreach fet [lrange $fets $first [expr {$first + 1}]] {
-        set deck [vth_deck $fet [dict get $fet_temps $fet]]
-        lappend running $fet [open "|ngspice -b $deck 2>@1" r]
-    }
-    foreach {fet channel} $running {
-        set log [read $channel]
-        set channel_failed [catch {close $channel} message]
-        set log_file [file join $run_dir vth_$fet.log]
-        set log_channel [open $log_file w]
-        puts -nonewline $log_channel $log
-        close $log_channel
-        if {$channel_failed} {
-            fail "ngspice threshold run at $fet failed ($message), see $log_file"
-        }
-        foreach temp_c [dict get $fet_temps $fet] {
-            if {![regexp -line "^vth_result $temp_c (\\S+)" $log -> value] || ![string is double -strict $value]} {
-                fail "ngspice threshold run at $fet gave no vth at $temp_c C, see $log_file"
-            }
-            dict set vth $fet,$temp_c [expr {abs($value)}]
-        }
+set decks [dict create]
+foreach {name fet res cap temp_c vdd_v} $conditions {
+    if {$name ni $locked} {
+        dict set decks crossing_$name [condition_deck $name $rd_unit_l_um $window_ns]
     }
 }
-file delete -force $run_dir
+dict for {fet temps} $fet_temps {
+    dict set decks vth_$fet [vth_deck $fet $temps]
+}
+set logs [run_decks $decks]
 
+foreach {name fet res cap temp_c vdd_v} $conditions {
+    if {$name ni $locked} {
+        dict set figures $name [condition_figures [dict get $logs crossing_$name] "crossing $name" $window_ns]
+    }
+}
+
+set vth [dict create]
+dict for {fet temps} $fet_temps {
+    set log_file [file join $run_root vth_$fet vth_$fet.log]
+    foreach temp_c $temps {
+        if {![regexp -line "^vth_result $temp_c (\\S+)" [dict get $logs vth_$fet] -> value]
+            || ![string is double -strict $value]} {
+            fail "ngspice threshold run at $fet gave no vth at $temp_c C, see $log_file"
+        }
+        dict set vth $fet,$temp_c [expr {abs($value)}]
+    }
+}
+file delete -force $run_root
+
+# ------------------------------------------------------------------
+# operating point at every condition
+# ------------------------------------------------------------------
+
+if {[catch {sizing::design $inputs $conditions $figures} point]} {
+    fail $point
+}
+set budget [dict get $point entries]
+set td_ns  [dict get $point td_ns]
+
+# model text with tc1 and tc2, not simulated
+set text_rd_tt [text_unit_ohm $rd_unit_l_um]
+dict for {name entry} $budget {
+    set switches [dict get $text_switches $name]
+    set cf_rd_tc [expr {[resistor_ohm $switches $rd_unit_w_um $rd_unit_l_um [dict get $entry temp_c]] / $text_rd_tt}]
+    set cf_cd_tc [expr {[capacitor_ff $switches $cd_unit_w_um $cd_unit_l_um] / $cd_text_ff}]
+    dict set budget $name cf_rd_tc   $cf_rd_tc
+    dict set budget $name cf_cd_tc   $cf_cd_tc
+    dict set budget $name cf_rdcd_tc [expr {$cf_rd_tc * $cf_cd_tc}]
+}
+
+set rd_unit_ohm     [dict get $figures tt r_ohm]
+set cd_unit_ff      [dict get $figures tt c_ff]
+set rd_ohm          [expr {$rd_units * $rd_unit_ohm}]
+set cd_ff           [expr {$cd_units * $cd_unit_ff}]
+set rdcd_target_ns  [expr {$td_ns / $log_ratio}]
+set rdcd_ns         [expr {$rd_ohm * $cd_ff * 1e-6}]
+set td_drawn_ns     [expr {$rdcd_ns * $log_ratio}]
+# The slope at the crossing sees C_z and the load on X besides C_d
+set slope_mv_per_ns [expr {$vref2_v * 1e3 / ($rd_ohm * ($cd_ff + $cx_extra_ff + $cz_load_ff) * 1e-6)}]
+
+set rf_ohm          [expr {$rf_units * $rd_unit_ohm}]
+set vref3_v         [expr {$vrefp_v - $vcm_v}]
+set ifb_ua          [expr {$vref3_v / $rf_ohm * 1e6}]
+set q_fc            [expr {$ifb_ua * $td_drawn_ns}]
+set ci_ff           [expr {$ci_units * $cd_unit_ff}]
+set vint_mv         [expr {$vref3_v * $rdcd_ns * $log_ratio / ($rf_ohm * $ci_ff * 1e-6) * 1e3}]
+
+# The stage count is rounded, so the cell load is trimmed to the alpha delay
+set alpha_delay_ns  [dict get $point alpha_delay_ns]
+set stage_ns        [dict get $point cell_tt_ns]
+set delay_stages    [expr {max(1, round($alpha_delay_ns / $stage_ns))}]
+set stage_target_ns [expr {$alpha_delay_ns / $delay_stages}]
+
+# requested point with an alpha delay that follows the cell
+set ss_entry        [dict get $budget ss]
+set alpha_ss_requested [expr {(($alpha * $ts_ns - $start_latency_tt_ns) * [dict get $ss_entry cf_cell]
+                               + $start_latency_ss_ns) / $ts_ns}]
+set beta_ss_requested  [expr {$alpha_ss_requested + ($td_requested * [dict get $ss_entry cf_rdcd]
+                               * (1 + [dict get $ss_entry upper] / 100.0) + $end_latency_ss_ns) / $ts_ns}]
+
+# budget totals
+set random_budget [sizing::random $inputs]
+set locked_totals [dict create]
+foreach name $locked {
+    dict set locked_totals $name [dict get $budget $name total]
+}
+set worst_corner [sizing::worst $locked_totals]
+set systematic_pct [dict get $locked_totals $worst_corner]
+
+# ZCD headroom
 set headroom_pass 1
 dict for {name entry} $budget {
     set threshold [dict get $vth [dict get $entry fet],[dict get $entry temp_c]]
@@ -546,71 +1039,252 @@ dict for {name entry} $budget {
 }
 
 # ------------------------------------------------------------------
+# failures
+# ------------------------------------------------------------------
+
+set alpha_margin [expr {$alpha_min + $row_margin}]
+set beta_margin  [expr {$beta_max - $row_margin}]
+set verdicts [dict map {name entry} $budget {dict get $entry verdict}]
+set failures {}
+foreach name [sizing::locked_misses $verdicts $locked] {
+    set entry [dict get $budget $name]
+    if {[dict get $entry alpha_start] < $alpha_margin - $sizing::tolerance} {
+        lappend failures [format "alpha at %s is %.4f, below the design margin %.2f" \
+            $name [dict get $entry alpha_start] $alpha_margin]
+    }
+    if {[dict get $entry beta_end] > $beta_margin + $sizing::tolerance} {
+        lappend failures [format "beta at %s is %.4f, above the design margin %.2f" \
+            $name [dict get $entry beta_end] $beta_margin]
+    }
+}
+foreach name $locked {
+    if {[dict get $budget $name total] >= $systematic_limit_pct} {
+        lappend failures [format "systematic charge budget at %s is %.4f %%, not below %g %%" \
+            $name [dict get $budget $name total] $systematic_limit_pct]
+    }
+}
+if {[dict get $random_budget total] >= $random_limit_pct} {
+    lappend failures [format "random charge budget is %.4f %% at 3 sigma, not below %g %%" \
+        [dict get $random_budget total] $random_limit_pct]
+}
+
+# ------------------------------------------------------------------
 # parameter set
 # ------------------------------------------------------------------
 
 set params [dict create \
-    fs_hz            [format %.10g $fs_hz] \
-    ts_ns            [format %.6f $ts_ns] \
-    alpha            $alpha \
-    beta             $beta \
-    td_ns            [format %.6f $td_ns] \
-    vref1_v          $vref1_v \
-    vref2_v          $vref2_v \
-    rdcd_target_ns   [format %.6f $rdcd_target_ns] \
-    rdcd_ns          [format %.6f $rdcd_ns] \
-    slope_mv_per_ns  [format %.4f $slope_mv_per_ns] \
-    cd_unit_w_um     $cd_unit_w_um \
-    cd_unit_l_um     $cd_unit_l_um \
-    cd_unit_ff       [format %.4f $cd_unit_ff] \
-    cd_units         $cd_units \
-    cd_rows          $cd_rows \
-    cd_cols          $cd_cols \
-    cd_ff            [format %.4f $cd_ff] \
-    rd_model         $rd_model \
-    rd_unit_w_um     $rd_unit_w_um \
-    rd_unit_l_um     $rd_unit_l_um \
-    rd_unit_ohm      [format %.3f $rd_unit_ohm] \
-    rd_units         $rd_units \
-    rd_ohm           [format %.3f $rd_ohm] \
-    rf_units         $rf_units \
-    rf_ohm           [format %.3f $rf_ohm] \
-    vrefp_v          $vrefp_v \
-    vcm_v            $vcm_v \
-    vrefn_v          $vrefn_v \
-    vref3_v          [format %.6g $vref3_v] \
-    ifb_ua           [format %.5f $ifb_ua] \
-    q_fc             [format %.4f $q_fc] \
-    ci_units         $ci_units \
-    ci_ff            [format %.4f $ci_ff] \
-    vint_mv          [format %.4f $vint_mv] \
-    zcd_ibias_ua     $zcd_ibias_ua \
-    zcd_total_ua     $zcd_total_ua \
-    alpha_delay_ns   [format %.4f $alpha_delay_ns] \
-    delay_stages     $delay_stages \
-    delay_stage_ns   [format %.4f $stage_ns] \
-    s1_w_um          $s1_w_um \
-    s1_fingers       $s1_fingers \
-    s1d_w_um         $s1d_w_um \
-    s1d_fingers      $s1d_fingers \
-    s2_w_um          $s2_w_um \
-    s2_fingers       $s2_fingers \
-    s3_w_um          $s3_w_um \
-    s4_w_um          $s4_w_um \
-    switch_l_um      $switch_l_um \
-    zcd_pair_w_um    $zcd_pair_w_um \
-    zcd_pair_l_um    $zcd_pair_l_um \
+    fs_hz                 [format %.10g $fs_hz] \
+    ts_ns                 [format %.6f $ts_ns] \
+    alpha                 $alpha \
+    beta                  $beta \
+    alpha_target          $alpha_target \
+    beta_target           $beta_target \
+    td_requested_ns       [format %.6f $td_requested] \
+    beta_ss_requested     [format %.4f $beta_ss_requested] \
+    td_ns                 [format %.6f $td_ns] \
+    td_drawn_ns           [format %.6f $td_drawn_ns] \
+    vref1_v               $vref1_v \
+    vref2_v               $vref2_v \
+    rdcd_target_ns        [format %.6f $rdcd_target_ns] \
+    rdcd_ns               [format %.6f $rdcd_ns] \
+    slope_mv_per_ns       [format %.4f $slope_mv_per_ns] \
+    cd_unit_w_um          $cd_unit_w_um \
+    cd_unit_l_um          $cd_unit_l_um \
+    cd_unit_ff            [format %.4f $cd_unit_ff] \
+    cd_units              $cd_units \
+    cd_rows               $cd_rows \
+    cd_cols               $cd_cols \
+    cd_ff                 [format %.4f $cd_ff] \
+    cz_unit_w_um          $cz_unit_w_um \
+    cz_unit_l_um          $cz_unit_l_um \
+    cz_rows               $cz_rows \
+    cz_cols               $cz_cols \
+    cx_extra_ff           $cx_extra_ff \
+    cz_load_ff            $cz_load_ff \
+    rd_model              $rd_model \
+    rd_unit_w_um          $rd_unit_w_um \
+    rd_unit_l_um          $rd_unit_l_um \
+    rd_unit_ohm           [format %.3f $rd_unit_ohm] \
+    rd_unit_text_ohm      [format %.3f $text_rd_tt] \
+    rd_units              $rd_units \
+    rd_ohm                [format %.3f $rd_ohm] \
+    rf_units              $rf_units \
+    rf_ohm                [format %.3f $rf_ohm] \
+    vrefp_v               $vrefp_v \
+    vcm_v                 $vcm_v \
+    vrefn_v               $vrefn_v \
+    vref3_v               [format %.6g $vref3_v] \
+    ifb_ua                [format %.5f $ifb_ua] \
+    q_fc                  [format %.4f $q_fc] \
+    ci_units              $ci_units \
+    ci_ff                 [format %.4f $ci_ff] \
+    vint_mv               [format %.4f $vint_mv] \
+    zcd_ibias_ua          $zcd_ibias_ua \
+    zcd_total_ua          $zcd_total_ua \
+    alpha_delay_ns        [format %.4f $alpha_delay_ns] \
+    delay_stages          $delay_stages \
+    delay_stage_ns        [format %.4f $stage_ns] \
+    delay_stage_target_ns [format %.4f $stage_target_ns] \
+    cell_spread           [format %.4f [dict get $point spread]] \
+    lengthening_ss_pct    [format %.4f [expr {100 * [dict get $point lengthening_ss]}]] \
+    budget_systematic_pct [format %.4f $systematic_pct] \
+    budget_worst_corner   $worst_corner \
+    budget_offset_pct     [format %.4f [dict get $random_budget offset]] \
+    budget_random_pct     [format %.4f [dict get $random_budget total]] \
+    sizing_passes_run     [llength $passes] \
+    s1_w_um               $s1_w_um \
+    s1_fingers            $s1_fingers \
+    s1d_w_um              $s1d_w_um \
+    s1d_fingers           $s1d_fingers \
+    s2_w_um               $s2_w_um \
+    s2_fingers            $s2_fingers \
+    s3_w_um               $s3_w_um \
+    s4_w_um               $s4_w_um \
+    switch_l_um           $switch_l_um \
+    zcd_pair_w_um         $zcd_pair_w_um \
+    zcd_pair_l_um         $zcd_pair_l_um \
 ]
 dict for {name entry} $budget {
-    dict set params cf_${name}_rd                 [format %.5f [dict get $entry cf_rd]]
-    dict set params cf_${name}_cd                 [format %.5f [dict get $entry cf_cd]]
-    dict set params cf_${name}_rdcd               [format %.5f [dict get $entry cf_rdcd]]
-    dict set params alpha_start_${name}           [format %.4f [dict get $entry alpha_start]]
-    dict set params end_latency_max_${name}_ns    [format %.4f [dict get $entry end_latency_max_ns]]
-    dict set params zcd_vth_${name}_v             [format %.4f [dict get $entry vth_v]]
-    dict set params zcd_headroom_${name}_v        [format %.4f [dict get $entry headroom_v]]
+    dict with entry {
+        dict set params cf_${name}_rd                 [format %.5f $cf_rd]
+        dict set params cf_${name}_cd                 [format %.5f $cf_cd]
+        dict set params cf_${name}_rdcd               [format %.5f $cf_rdcd]
+        dict set params cf_${name}_rd_tc              [format %.5f $cf_rd_tc]
+        dict set params cf_${name}_cd_tc              [format %.5f $cf_cd_tc]
+        dict set params cf_${name}_rdcd_tc            [format %.5f $cf_rdcd_tc]
+        dict set params cf_${name}_cell               [format %.5f $cf_cell]
+        dict set params rd_unit_${name}_ohm           [format %.3f $r_ohm]
+        dict set params cd_unit_${name}_ff            [format %.4f $c_ff]
+        dict set params cell_${name}_rise_ns          [format %.5f $rise_ns]
+        dict set params cell_${name}_fall_ns          [format %.5f $fall_ns]
+        dict set params cell_${name}_ns               [format %.5f $cell_ns]
+        dict set params alpha_start_${name}           [format %.4f $alpha_start]
+        dict set params beta_end_${name}              [format %.4f $beta_end]
+        dict set params td_${name}_ns                 [format %.4f $td_corner_ns]
+        dict set params end_latency_max_${name}_ns    [format %.4f $end_latency_max_ns]
+        dict set params row_pass_${name}              [dict get $verdict row]
+        dict set params margin_pass_${name}           [dict get $verdict margin]
+        dict set params budget_upper_${name}_pct      [format %.4f $upper]
+        dict set params budget_lower_${name}_pct      [format %.4f $lower]
+        dict set params budget_systematic_${name}_pct [format %.4f $total]
+        dict set params zcd_vth_${name}_v             [format %.4f $vth_v]
+        dict set params zcd_headroom_${name}_v        [format %.4f $headroom_v]
+    }
 }
 dict set params zcd_headroom_pass $headroom_pass
+
+# ------------------------------------------------------------------
+# report
+# ------------------------------------------------------------------
+
+puts "operating point (units simulated at tt, $reference_temp C)"
+foreach key {ts_ns td_ns td_drawn_ns rdcd_target_ns rdcd_ns slope_mv_per_ns cd_unit_ff cd_ff
+             rd_model rd_unit_w_um rd_unit_l_um rd_unit_ohm rd_unit_text_ohm rf_ohm vref3_v ifb_ua
+             q_fc ci_ff vint_mv alpha_delay_ns delay_stage_ns delay_stages delay_stage_target_ns
+             cell_spread lengthening_ss_pct} {
+    puts [format "  %-21s %s" $key [dict get $params $key]]
+}
+
+puts ""
+puts "requested point"
+puts [format "  alpha %g, beta %g and T_d %.3f ns give beta %.3f at ss" \
+    $alpha $beta $td_requested $beta_ss_requested]
+if {$beta_ss_requested > $beta_max} {
+    puts "  The requested point cannot meet the beta row $beta_max at ss."
+    puts "  T_d is shortened as in the reference paper's section on RC variation."
+}
+if {$td_override_ns > 0} {
+    puts "  T_d is given as $td_override_ns ns (td_override_ns)."
+}
+if {$cell_spread_override > 0} {
+    puts "  The ss cell factor is given as $cell_spread_override x the ff factor (cell_spread_override)."
+}
+
+puts ""
+puts "unit length passes"
+puts [format "  %4s %10s %9s %11s %11s %10s" pass length_um td_ns r_unit_ohm target_ohm next_um]
+foreach row $passes {
+    puts [format "  %4d %10.3f %9.4f %11.2f %11.2f %10.3f" {*}$row]
+}
+
+puts ""
+puts "corner factors against tt"
+puts "  ngspice applies no tc1 or tc2 to the res_xhigh_po body, whose value is an"
+puts "  expression of its node voltages, so the simulated R_d is flat over temperature."
+puts "  The tc columns are the model text with tc1 and tc2 applied, not simulated."
+puts [format "  %-12s %-4s %-5s %-5s %6s %6s  %7s %7s %7s  %8s %8s" \
+    condition fet res cap temp vdd R_d C_d R_dC_d R_d_tc R_dC_d_tc]
+dict for {name entry} $budget {
+    dict with entry {
+        puts [format "  %-12s %-4s %-5s %-5s %6.0f %6.2f  %7.4f %7.4f %7.4f  %8.4f %8.4f" \
+            $name $fet $res $cap $temp_c $vdd_v $cf_rd $cf_cd $cf_rdcd $cf_rd_tc $cf_rdcd_tc]
+    }
+}
+
+puts ""
+puts "delay cell, inverter (n $cell_driver_wn_um um, p $cell_driver_wp_um um) into one R_d and one C_d unit,"
+puts "detecting inverter (n $cell_detector_wn_um um, p $cell_detector_wp_um um), L $cell_l_um um, rise and fall averaged"
+puts [format "  %-12s %9s %9s %9s %8s" condition rise_ps fall_ps mean_ps factor]
+dict for {name entry} $budget {
+    dict with entry {
+        puts [format "  %-12s %9.1f %9.1f %9.1f %8.4f" \
+            $name [expr {$rise_ns * 1e3}] [expr {$fall_ns * 1e3}] [expr {$cell_ns * 1e3}] $cf_cell]
+    }
+}
+puts [format "  spread ss over ff %.4f" [dict get $point spread]]
+
+puts ""
+puts "charge budget in % of T_d (systematic below $systematic_limit_pct, random below $random_limit_pct at 3 sigma)"
+set names [dict keys $budget]
+puts [format "  %-15s%s" term [join [lmap name $names {format %12s $name}] ""]]
+foreach {term kind value} [sizing::systematic_terms $inputs $rd_unit_ohm] {
+    set row {}
+    foreach name $names {
+        set terms [sizing::systematic_terms $inputs [dict get $budget $name r_ohm]]
+        set value [lindex $terms [expr {[lsearch -exact $terms $term] + 2}]]
+        lappend row [format %12s [format [expr {$kind eq "spread" ? "+-%.3f" : "%.3f"}] $value]]
+    }
+    puts [format "  %-15s%s" $term [join $row ""]]
+}
+foreach sum {upper lower total} {
+    puts [format "  %-15s%s" $sum [join [lmap name $names {format %12.4f [dict get $budget $name $sum]}] ""]]
+}
+puts [format "  %-15s%s" result [join [lmap name $names {
+    format %12s [expr {[dict get $budget $name total] < $systematic_limit_pct ? "pass" : "FAIL"}]}] ""]]
+puts [format "  worst locked corner %s, %.4f %%" $worst_corner $systematic_pct]
+puts [format "  random: ZCD offset %.4f, mismatch %.4f, total %.4f %%  %s" \
+    [dict get $random_budget offset] $mismatch_pct [dict get $random_budget total] \
+    [expr {[dict get $random_budget total] < $random_limit_pct ? "pass" : "FAIL"}]]
+
+puts ""
+puts "alpha and beta (rows $alpha_min and $beta_max, design margins $alpha_margin and $beta_margin)"
+puts [format "  %-12s %8s %8s %8s %8s %8s %8s  %-4s %-6s" \
+    condition delay_ns start_ns alpha td_ns end_ns beta row margin]
+dict for {name entry} $budget {
+    dict with entry {
+        puts [format "  %-12s %8.3f %8.3f %8.4f %8.4f %8.3f %8.4f  %-4s %-6s" \
+            $name [expr {$alpha_delay_ns * $cf_cell}] $start_latency_ns $alpha_start $td_corner_ns \
+            $end_latency_ns $beta_end [expr {[dict get $verdict row] ? "pass" : "miss"}] \
+            [expr {[dict get $verdict margin] ? "pass" : "miss"}]]
+    }
+}
+puts "  A miss at a crossing is reported only."
+
+puts ""
+puts "ZCD headroom: VREF2 + |Vth| + $zcd_vov_v V + $zcd_tail_v V tail <= VDD\
+      (pfet_01v8 W $zcd_pair_w_um um, L $zcd_pair_l_um um)"
+puts [format "  %-12s %6s %8s %9s %9s  %s" condition vdd_v vth_v source_v margin_v result]
+dict for {name entry} $budget {
+    dict with entry {
+        puts [format "  %-12s %6.2f %8.3f %9.3f %9.3f  %s" \
+            $name $vdd_v $vth_v $source_v $headroom_v [expr {$headroom_v >= 0 ? "pass" : "FAIL"}]]
+    }
+}
+puts "  zcd_headroom_pass $headroom_pass"
+
+if {[llength $failures]} {
+    fail [join $failures "\nsizing: "]
+}
 
 # ------------------------------------------------------------------
 # output files
@@ -637,56 +1311,3 @@ dict for {key value} $params {
     }
 }
 close $channel
-
-# ------------------------------------------------------------------
-# report
-# ------------------------------------------------------------------
-
-puts "operating point (reference: nominal models at $body_tnom C)"
-foreach key {ts_ns td_ns rdcd_target_ns rdcd_ns slope_mv_per_ns cd_unit_ff cd_ff
-             rd_model rd_unit_w_um rd_unit_l_um rd_unit_ohm rf_ohm vref3_v ifb_ua q_fc
-             ci_ff vint_mv alpha_delay_ns delay_stage_ns delay_stages} {
-    puts [format "  %-16s %s" $key [dict get $params $key]]
-}
-
-puts ""
-puts "corner factors against the reference"
-puts [format "  %-12s %-4s %-5s %-5s %6s %6s  %7s %7s %7s" \
-    condition fet res cap temp vdd R_d C_d R_dC_d]
-dict for {name entry} $budget {
-    dict with entry {
-        puts [format "  %-12s %-4s %-5s %-5s %6.0f %6.2f  %7.3f %7.3f %7.3f" \
-            $name $fet $res $cap $temp_c $vdd_v $cf_rd $cf_cd $cf_rdcd]
-    }
-}
-
-puts ""
-puts "alpha and beta budget (alpha at least $alpha_min, beta at most $beta_max)"
-puts [format "  %-12s %9s %9s %9s %9s %11s  %s" \
-    condition delay_ns start_ns alpha td_ns end_max_ns result]
-dict for {name entry} $budget {
-    dict with entry {
-        set problems {}
-        if {$alpha_start < $alpha_min} {
-            lappend problems "alpha low"
-        }
-        if {$end_latency_max_ns <= 0} {
-            lappend problems "no end latency left"
-        }
-        set result [expr {[llength $problems] ? [join $problems ", "] : "ok"}]
-        puts [format "  %-12s %9.3f %9.3f %9.3f %9.3f %11.3f  %s" \
-            $name $delay_ns $latency_ns $alpha_start $td_ns $end_latency_max_ns $result]
-    }
-}
-
-puts ""
-puts "ZCD headroom: VREF2 + |Vth| + $zcd_vov_v V + $zcd_tail_v V tail <= VDD\
-      (pfet_01v8 W $zcd_pair_w_um um, L $zcd_pair_l_um um)"
-puts [format "  %-12s %6s %8s %9s %9s  %s" condition vdd_v vth_v source_v margin_v result]
-dict for {name entry} $budget {
-    dict with entry {
-        puts [format "  %-12s %6.2f %8.3f %9.3f %9.3f  %s" \
-            $name $vdd_v $vth_v $source_v $headroom_v [expr {$headroom_v >= 0 ? "pass" : "FAIL"}]]
-    }
-}
-puts "  zcd_headroom_pass $headroom_pass"

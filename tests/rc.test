@@ -47,10 +47,10 @@ proc times {} {
 # clk2 rises from 2.00 to 2.05 ns, so the release is at 2.025 ns
 set clk2 [sampled {0 0 2.0 0 2.05 1.8 14 1.8}]
 
-proc discharge {z {window 10.0}} {
+proc width {z {window 10.0}} {
     global clk2
-    set result [rc::discharge_time [times] $clk2 $z 1.8 0.2 $window]
-    list [format %.4f [dict get $result td]] [dict get $result crossed]
+    set result [rc::z_width [times] $clk2 $z 1.8 0.2 $window]
+    list [format %.4f [dict get $result td]] [dict get $result rose] [dict get $result fell]
 }
 
 # Header for the kit models at tt and 25 C, where the model temperature
@@ -159,40 +159,58 @@ proc figure {output name} {
 # crossing finder
 # ------------------------------------------------------------------
 
-test rc-crossing {Z steps at the release and falls through VREF2} -body {
-    discharge [sampled {0 0 2.03 0 2.06 0.4 7.06 0.1 14 0.0}]
-} -result {3.3683 1}
+# Z rises through VREF2 at 2.045 ns in the step cases below
+test rc-width {Z steps at the release and falls through VREF2} -body {
+    width [sampled {0 0 2.03 0 2.06 0.4 7.06 0.1 14 0.0}]
+} -result {3.3483 1 1}
 
-test rc-crossing-interpolated {a crossing between samples is interpolated} -body {
-    discharge [sampled {0 0 2.03 0 2.065 0.4 10.065 0 14 0}]
-} -result {4.0400 1}
+test rc-width-interpolated {crossings between samples are interpolated} -body {
+    width [sampled {0 0 2.03 0 2.065 0.4 10.065 0 14 0}]
+} -result {4.0175 1 1}
 
-test rc-no-crossing {Z never rises, so the window end is returned} -body {
-    discharge [sampled {0 0 14 0}]
-} -result {10.0000 0}
+# A rise that lags by 235 ps shortens the width by the same amount
+test rc-width-slow-rise {the width starts at the rising crossing, not at the release} -body {
+    width [sampled {0 0 2.03 0 2.53 0.4 7.53 0.1 14 0}]
+} -result {3.5833 1 1}
 
-test rc-start-no-crossing {Z steps up and stays, so the window end is returned} -body {
-    discharge [sampled {0 0 2.03 0 2.06 0.4 14 0.39}]
-} -result {10.0000 0}
+test rc-rise-at-gate-edge {a rise on the clk2 edge ahead of its midpoint counts} -body {
+    width [sampled {0 0 2.01 0 2.02 0.4 7.02 0.1 14 0}]
+} -result {3.3383 1 1}
 
-test rc-crossing-before-release {a crossing in phase I is ignored} -body {
-    discharge [sampled {0 0 0.5 0.4 1.0 0.4 1.5 0.0 2.03 0 2.06 0.4 7.06 0.1 14 0}]
-} -result {3.3683 1}
+test rc-no-rise {Z never rises, so the width is zero} -body {
+    width [sampled {0 0 14 0}]
+} -result {0.0000 0 0}
 
-test rc-crossing-inside-window {a crossing 10 ps before the window end counts} -body {
-    discharge [sampled {0 0 2.03 0 2.06 0.4 11.995 0.4 12.025 0.1 14 0}]
-} -result {9.9900 1}
+test rc-no-reset {Z held above VREF2 through the release has no rising crossing} -body {
+    width [sampled {0 0.3 14 0.3}]
+} -result {0.0000 0 0}
 
-test rc-crossing-past-window {a crossing 10 ps after the window end does not} -body {
-    discharge [sampled {0 0 2.03 0 2.06 0.4 12.015 0.4 12.045 0.1 14 0}]
-} -result {10.0000 0}
+test rc-no-fall {Z steps up and stays, so the width runs to the window end} -body {
+    width [sampled {0 0 2.03 0 2.06 0.4 14 0.39}]
+} -result {9.9800 1 0}
+
+test rc-crossing-before-release {crossings in phase I are ignored} -body {
+    width [sampled {0 0.3 0.5 0.0 1.0 0.4 1.5 0.0 2.03 0 2.06 0.4 7.06 0.1 14 0}]
+} -result {3.3483 1 1}
+
+test rc-fall-inside-window {a fall 10 ps before the window end counts} -body {
+    width [sampled {0 0 2.03 0 2.06 0.4 11.995 0.4 12.025 0.1 14 0}]
+} -result {9.9700 1 1}
+
+test rc-fall-past-window {a fall 10 ps after the window end does not} -body {
+    width [sampled {0 0 2.03 0 2.06 0.4 12.015 0.4 12.045 0.1 14 0}]
+} -result {9.9800 1 0}
+
+test rc-rise-past-window {a rise after the window end does not count} -body {
+    width [sampled {0 0 12.03 0 12.06 0.4 14 0.4}]
+} -result {0.0000 0 0}
 
 test rc-no-release {a clk2 that never rises fails} -body {
-    rc::discharge_time [times] [sampled {0 0 14 0}] [sampled {0 0 14 0}] 1.8 0.2 10.0
+    rc::z_width [times] [sampled {0 0 14 0}] [sampled {0 0 14 0}] 1.8 0.2 10.0
 } -returnCodes error -result {clk2 never rises through 0.9 V, the stimulus is broken}
 
 test rc-garbled-waveform {waveforms of unequal length fail} -body {
-    rc::discharge_time [times] [lrange $clk2 0 end-1] [sampled {0 0 14 0}] 1.8 0.2 10.0
+    rc::z_width [times] [lrange $clk2 0 end-1] [sampled {0 0 14 0}] 1.8 0.2 10.0
 } -returnCodes error -result {waveform has 1401 times, 1400 clk2 and 1401 z samples}
 
 test rc-rising-crossing {the rising direction finds the first rise only} -body {
@@ -321,6 +339,35 @@ test rc-driver-sized-counts {the driver takes the counts from the sizing file} -
     list [lindex $output end] [format %.4f $expected] [expr {abs($expected / 4.9990 - 1.0) < 1e-3}] \
         [figure $output cd_units_found] [figure $output rd_units_found]
 } -result {0 4.9990 1 8 1}
+
+# Hand calculation of the width on rc_hand_core, whose switches are ideal.
+# S3 shares the charge of C_d at VREF1 with C_z = 200 fF reset to 0 V, so
+#   V0    = VREF1 C_d / (C_d + C_z)
+#   width = R (C_d + C_z) ln(V0 / VREF2)
+# with R and the C_d unit as the driver prints them. At tt and 25 C this is
+# 7264.39 ohm x 1192.797 fF x ln(0.33293 / 0.2) = 4.4157 ns, -11.67 %
+# against eq. (1). Z starts at 0.3 V, so only a working reset gives a rise.
+test rc-driver-hand-width {the width on Z agrees with the hand calculation within 0.5 %} -body {
+    require_ngspice
+    set folder [file join $scratch hand_width]
+    set output [run_driver $folder [file join $cases rc_hand_core.spice]]
+    set r [figure $output r_unit_ohm]
+    set cd [expr {16 * [figure $output c_unit_ff]}]
+    set ct [expr {$cd + 200.0}]
+    set hand [expr {$r * $ct * 1e-6 * log(0.4 * $cd / $ct / 0.2)}]
+    set width [figure $output td_ns]
+    set error [figure $output td_error_pct]
+    list [lindex $output end] [format %.3f $hand] [expr {abs($width / $hand - 1.0) < 0.005}] \
+        [expr {abs($error - 100.0 * ($width / [figure $output expected_ns] - 1.0)) < 1e-3}]
+} -result {0 4.416 1 1}
+
+test rc-driver-no-reset {without S4 Z stays above VREF2 and the width is zero} -body {
+    require_ngspice
+    set folder [file join $scratch no_reset]
+    set output [run_driver $folder [file join $cases rc_hand_no_reset.spice]]
+    list [lindex $output end] [format %.1f [figure $output td_error_pct]] \
+        [string match "*z did not rise through 0.2 V*" $output]
+} -result {0 -100.0 1}
 
 test rc-driver-ngspice-status {an ngspice that exits non-zero fails the bench} -body {
     set folder [file join $scratch ngspice_status]

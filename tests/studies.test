@@ -180,7 +180,7 @@ test studies-3.1 {switch groups come from the rc_core netlist} -body {
         lappend counts $group [dict get $entry side] [llength [dict get $entry lines]]
     }
     set counts
-} -result {s1 x 4 s1d x 4 s2 {} 10 s3 x 1 s4 z 1}
+} -result {s1 x 6 s1d x 2 s2 {} 12 s3 x 1 s4 z 1}
 
 test studies-3.2 {load deck holds no C_d or R_d and drives X per group} -body {
     set folder [write_with load $kit_root $plain]
@@ -188,7 +188,7 @@ test studies-3.2 {load deck holds no C_d or R_d and drives X per group} -body {
     list [regexp {cap_mim|res_xhigh} $text] \
         [lines_matching $text {^V[XZ]_}] \
         [llength [lines_matching $text {nfet_01v8}]]
-} -result {0 {{VX_s1 x_s1 0 dc 0.3 ac 1} {VX_s1d x_s1d 0 dc 0.3 ac 1} {VX_s3 x_s3 0 dc 0.3 ac 1} {VZ_s4 z z_s4 0}} 20}
+} -result {0 {{VX_s1 x_s1 0 dc 0.3 ac 1} {VX_s1d x_s1d 0 dc 0.3 ac 1} {VX_s3 x_s3 0 dc 0.3 ac 1} {VZ_s4 z z_s4 0}} 22}
 
 test studies-3.3 {load deck biases phase II} -body {
     set folder [write_with load $kit_root $plain]

@@ -8,7 +8,7 @@ The following table lists the cells of the DAC and where each one stands.
 
 | Cell       | Schematic | Layout | Sign-off                                     |
 |------------|-----------|--------|----------------------------------------------|
-| rc_core    | yes       | yes    | drc, lvs, pex pass; rc row not met (pending) |
+| rc_core    | yes       | yes    | drc, lvs, pex pass; rc row met at tt, ss, ff |
 | zcd        | no        | no     | listed in `signoff/pending`                  |
 | clkgen     | no        | no     | listed in `signoff/pending`                  |
 | fbswitch   | no        | no     | listed in `signoff/pending`                  |
@@ -16,6 +16,8 @@ The following table lists the cells of the DAC and where each one stands.
 | quantizer  | no        | no     | listed in `signoff/pending`                  |
 
 Every open item of the specification is a row of `signoff/pending`, which CI prints.
+
+The operating point comes from `make sizing` of 2026-12-22. T_d is 3.595 ns and R_d C_d is 5.188 ns at tt, with one R_d unit of 5225.9 ohm (W 1.41 um, L 3.505 um) and 16 C_d units of 62.050 fF, both from ngspice runs of one unit with the kit models. ngspice applies no tc1 or tc2 to the res_xhigh_po body, so the simulated R_d is flat over temperature and R_d C_d at ss is 1.323 of tt. The sizing script prints the model-intended factor beside it. The rc row, the width of Z above VREF2 against eq. (1), is -0.02 % at tt, +0.24 % at ss and -0.34 % at ff in `signoff run signoff/rcdd_dac.toml` of 2026-12-22. The attempts, the load on X by element and the crossing runs are in `doc/rc_core.rst`.
 
 ## 2. Tools
 
@@ -42,7 +44,7 @@ The sky130A PDK is read from `$PDK_ROOT` (default `/opt/pdk`). `signoff run sign
 
 When the locked specification changes, the copy in the project is renewed by hand with `rsync -rl --exclude pending ../shared/lock/ .` and committed. CI never copies it, because `signoff run` compares the committed copy with the lock.
 
-The plan studies run outside CI with `tclsh benches/studies/run_studies.tcl` after `make sizing`.
+The plan studies run outside CI with `tclsh benches/studies/run_studies.tcl` after `make sizing`. Two studies read the extracted rc_core of a sign-off run of rcdd_dac. `tclsh benches/studies/x_load.tcl --netlist FILE --header FILE --out DIR` splits the load on X and Z by element, and `tclsh benches/studies/rc_crossings.tcl` runs the rc testbench at the two crossings of transistors against passives.
 
 ## 4. Layout of the repository
 
@@ -57,9 +59,10 @@ The folders of the repository are listed in the following table.
 | `benches/`        | ngspice decks and tclsh drivers                            |
 | `benches/studies/`| plan studies run outside CI                                |
 | `signoff/`        | configurations, locked limits, the pending list            |
-| `doc/`            | design review table                                        |
+| `doc/`            | design review table and the rc_core report                 |
 | `tests/`          | tcltest files                                              |
 | `tests/cases/`    | test inputs written by the project                         |
+| `tests/faults/`   | patches of the planted faults                              |
 | `.ci/`            | the CI driver and its closing count                        |
 
 ## 5. CI time
@@ -103,7 +106,7 @@ In series the units are strapped head to head in turn, so `r1` is the top head f
 
 ### 6.2 mim_array
 
-`mim_array X Y ?options?` draws rows by cols cap_mim_m3_1 units inside a ring of dummy units. Every bottom plate (met3) joins one met3 frame, and the dummy top plates are tied to that frame, so the dummies drop out of LVS. The top plates are joined on met4 and leave the array through a column gap, the first net of the map at the bottom edge and the second at the top. Its options are listed in the following table.
+`mim_array X Y ?options?` draws rows by cols cap_mim_m3_1 units inside a ring of dummy units. Every bottom plate (met3) joins one met3 frame, and the dummy top plates are tied to that frame, so the dummies drop out of LVS. The top plates are joined on met4 and leave the array through a column gap, the first net of the map at the bottom edge and the second at the top. A map of one net can leave at the top with `-exit top`. Its options are listed in the following table.
 
 | Option    | Default   | Meaning                                                      |
 |-----------|-----------|--------------------------------------------------------------|
@@ -117,6 +120,7 @@ In series the units are strapped head to head in turn, so `r1` is the top head f
 | `-frame`  | 1.0       | met3 frame width in um                                       |
 | `-cover`  | 0         | capm contact width in percent, 0 for the narrowest contact   |
 | `-bus`    | 0.6       | met4 bus width in um                                         |
+| `-exit`   | bottom    | side of the exit of a single net, `bottom` or `top`          |
 | `-name`   | cap       | instance prefix                                              |
 | `-labels` | empty     | map net or `bottom` and label pairs (`{TOP TOP bottom BOT}`) |
 
