@@ -67,12 +67,12 @@ The folders of the repository are listed in the following table.
 
 ## 5. CI time
 
-The table gives the wall time of `.ci/run` on this machine (8 cores), run from a clean clone beside the shared folder with an empty HOME, once on all cores and once under `taskset -c 0,1`; the second run followed `git clean -xdf` of the same clone. Commit 21d8cb9 still held the placeholder of this section, so the clone's README section 5 was filled with a table before the runs, because the documentation test reads it; no other file differed. Both runs ended with `152 passed, 0 failed`, primitives PASS and rcdd_dac OPEN.
+The table gives the wall time of `.ci/run` on this machine (8 cores), run from a clean clone beside the shared folder with an empty HOME, once on all cores and once under `taskset -c 0,1`. The second run followed `git clean -xdf` of the same clone. Both runs ended with `204 passed, 0 failed`, primitives PASS and rcdd_dac OPEN.
 
 | machine | date | commit | time |
 |---------|------|--------|------|
-| this machine, all 8 cores | 2026-12-22 | 21d8cb9 | 49 s |
-| this machine, taskset -c 0,1 | 2026-12-22 | 21d8cb9 | 53 s |
+| this machine, all 8 cores | 2026-12-22 | e98cb7a | 57 s |
+| this machine, taskset -c 0,1 | 2026-12-22 | e98cb7a | 72 s |
 
 ## 6. Primitive procedures
 
