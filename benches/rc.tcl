@@ -233,29 +233,33 @@ proc rc::log_value {log name deck} {
 }
 
 # One R_d unit with 1 mV across it at 0 V (op), and one C_d unit from
-# the imaginary part of its admittance at 1 MHz (ac).
-proc rc::unit_values {folder header rd cd} {
+# the imaginary part of its admittance at 1 MHz (ac). Returns the element
+# cards and the control cards, which print r_unit_ohm and c_unit_ff.
+proc rc::unit_cards {rd cd} {
     variable cd_model
     set r_size "l=[dict get $rd l_um]"
     if {[units::model_width [dict get $rd model]] eq ""} {
         set r_size "w=[dict get $rd w_um] $r_size"
     }
-    set deck [join [list \
-        "* rc_core unit values" \
-        ".include $header" \
+    set elements [list \
         "XR ra 0 0 [dict get $rd model] $r_size" \
         "VR ra 0 dc 1m" \
         "XC ca 0 $cd_model w=[dict get $cd w_um] l=[dict get $cd l_um]" \
-        "VC ca 0 dc 0 ac 1" \
-        ".control" \
+        "VC ca 0 dc 0 ac 1"]
+    set control [list \
         "op" \
         "let r_unit_ohm = 1m / (-i(vr))" \
         "print r_unit_ohm" \
         "ac lin 1 1meg 1meg" \
         "let c_unit_ff = 1e15 * imag(-i(vc)) / (2 * pi * 1e6)" \
-        "print c_unit_ff" \
-        ".endc" \
-        ".end"] \n]
+        "print c_unit_ff"]
+    return [list $elements $control]
+}
+
+proc rc::unit_values {folder header rd cd} {
+    lassign [unit_cards $rd $cd] elements control
+    set deck [join [list "* rc_core unit values" ".include $header" {*}$elements \
+        ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set log [ngspice $folder rc_units $deck]
     return [dict create \
         r_ohm [log_value $log r_unit_ohm rc_units.sp] \

@@ -37,9 +37,11 @@ proc units::read_file {path} {
 }
 
 # Returns a dict with keys scale (metres per unit, or "" when the
-# netlist sets none), top (devices outside any subcircuit) and cells
-# (name -> dict of ports and devices). A device is a dict of name,
-# nodes, model, params and line.
+# netlist sets none), top (devices outside any subcircuit), cells
+# (name -> dict of ports, devices and capacitors) and spelling (net
+# name in lower case -> its first spelling). A device is a dict of
+# name, nodes, model, params, line and written (the name as written),
+# and a capacitor of name, nodes, farads, line and written.
 proc units::parse {text {source netlist}} {
     set scale ""
     set cells [dict create]
@@ -47,6 +49,8 @@ proc units::parse {text {source netlist}} {
     set current ""
     set ports {}
     set devices {}
+    set capacitors {}
+    set spelling [dict create]
 
     foreach {number line} [logical_lines $text $source] {
         set lower [string tolower $line]
@@ -68,14 +72,17 @@ proc units::parse {text {source netlist}} {
                     foreach field [lrange $fields 2 end] {
                         if {[string first = $field] >= 0} break
                         lappend ports [string tolower $field]
+                        spell spelling $field
                     }
                     set devices {}
+                    set capacitors {}
                 }
                 .ends {
                     if {$current eq ""} {
                         error "units: $source line $number: .ends without .subckt"
                     }
-                    dict set cells $current [dict create ports $ports devices $devices]
+                    dict set cells $current [dict create ports $ports devices $devices \
+                        capacitors $capacitors]
                     set current ""
                 }
                 .option - .options - .opt {
@@ -107,7 +114,15 @@ proc units::parse {text {source netlist}} {
         # elements
         set device [element $line $number $source]
         if {$device eq ""} continue
-        if {$current eq ""} {
+        foreach node [dict get $device spelled] {
+            spell spelling $node
+        }
+        set device [dict remove $device spelled]
+        if {[dict exists $device farads]} {
+            if {$current ne ""} {
+                lappend capacitors $device
+            }
+        } elseif {$current eq ""} {
             lappend top $device
         } else {
             lappend devices $device
@@ -124,7 +139,15 @@ proc units::parse {text {source netlist}} {
     }
     check_models $cells {} $top $source
 
-    return [dict create scale $scale top $top cells $cells]
+    return [dict create scale $scale top $top cells $cells spelling $spelling]
+}
+
+proc units::spell {variable name} {
+    upvar 1 $variable spelling
+    set key [string tolower $name]
+    if {![dict exists $spelling $key]} {
+        dict set spelling $key $name
+    }
 }
 
 proc units::check_models {cells ports devices source} {
@@ -191,8 +214,9 @@ proc units::tokens {line} {
     return [regexp -all -inline {\S+} $line]
 }
 
-# Parses one element line. Subcircuit instances become devices, and the
-# other kinds are only checked for length.
+# Parses one element line. Subcircuit instances become devices, plain
+# capacitors (name, two nets, value) keep their value, and the other
+# kinds are only checked for length.
 proc units::element {line number source} {
     variable elements
     set fields [tokens $line]
@@ -202,6 +226,19 @@ proc units::element {line number source} {
     }
     if {[llength $fields] < [dict get $elements $kind]} {
         error "units: $source line $number: device line cut short: $line"
+    }
+    if {$kind eq "c"} {
+        if {[llength $fields] != 4 || [string first = $line] >= 0} {
+            error "units: $source line $number: capacitor line is not name, two nets and a value: $line"
+        }
+        lassign $fields name first second value
+        return [dict create \
+            name    [string tolower $name] \
+            nodes   [string tolower [list $first $second]] \
+            farads  [number $value "$source line $number"] \
+            line    $number \
+            written $name \
+            spelled [list $first $second]]
     }
     if {$kind ne "x"} {
         return ""
@@ -225,11 +262,13 @@ proc units::element {line number source} {
         error "units: $source line $number: device line cut short: $line"
     }
     return [dict create \
-        name   [string tolower [lindex $positional 0]] \
-        nodes  [string tolower [lrange $positional 1 end-1]] \
-        model  [string tolower [lindex $positional end]] \
-        params $params \
-        line   $number]
+        name    [string tolower [lindex $positional 0]] \
+        nodes   [string tolower [lrange $positional 1 end-1]] \
+        model   [string tolower [lindex $positional end]] \
+        params  $params \
+        line    $number \
+        written [lindex $positional 0] \
+        spelled [lrange $positional 1 end-1]]
 }
 
 # ------------------------------------------------------------------

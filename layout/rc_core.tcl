@@ -209,24 +209,21 @@ draw::via1_column $tie_x [expr {$tie_y - $via1 / 2.0}] [expr {$tie_y + $via1 / 2
 
 # The array is planned at the origin first, so that its top exit can be
 # set under the Z band before anything is drawn.
-set cz_options [dict create \
-    w [dict get $sizing_params cz_unit_w_um] l [dict get $sizing_params cz_unit_l_um] \
-    rows [dict get $sizing_params cz_rows] cols [dict get $sizing_params cz_cols] \
-    map {} gap_x 1.8 gap_y 1.6 frame 1.0 cover 0 bus 0.6 exit top name cz labels {}]
-set cz_plan [mim_array::plan 0 0 $cz_options]
-set cz_plan_exit [dict get $cz_plan tops top box]
-lassign [dict get $cz_plan bbox] - - - cz_height
-set z_x [box_centre_x $z_band]
-set cz_x [draw::snap [expr {$z_x - [box_centre_x $cz_plan_exit]}]]
-set cz_top [expr {min([lindex $rd_bbox 1], [lindex $rail 1]) - 2.0}]
-set cz_y [draw::snap [expr {$cz_top - $cz_height}]]
-set cz [mim_array $cz_x $cz_y \
+set cz_options [list \
     -w    [dict get $sizing_params cz_unit_w_um] \
     -l    [dict get $sizing_params cz_unit_l_um] \
     -rows [dict get $sizing_params cz_rows] \
     -cols [dict get $sizing_params cz_cols] \
     -exit top \
     -name cz]
+set cz_plan [mim_array::preview 0 0 {*}$cz_options]
+set cz_plan_exit [dict get $cz_plan tops top box]
+lassign [dict get $cz_plan bbox] - - - cz_height
+set z_x [box_centre_x $z_band]
+set cz_x [draw::snap [expr {$z_x - [box_centre_x $cz_plan_exit]}]]
+set cz_top [expr {min([lindex $rd_bbox 1], [lindex $rail 1]) - 2.0}]
+set cz_y [draw::snap [expr {$cz_top - $cz_height}]]
+set cz [mim_array $cz_x $cz_y {*}$cz_options]
 set cz_exit  [dict get $cz tops top box]
 set cz_frame [lindex [dict get $cz frame] 1]
 

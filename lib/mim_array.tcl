@@ -7,6 +7,11 @@ namespace eval mim_array {
     variable overlap        0.1
     variable ring_via_half  1.0
     variable ring_tie_half  0.5
+
+    variable defaults {
+        w 5.42  l 5.42  rows 1  cols 1  map {}  gap_x 1.8  gap_y 1.6  frame 1.0
+        cover 0  bus 0.6  exit bottom  name cap  labels {}
+    }
 }
 
 # ------------------------------------------------------------------
@@ -288,10 +293,16 @@ proc mim_array::plan {x y options} {
 # mim_array
 # ------------------------------------------------------------------
 
+# Plan of the array that mim_array would draw with the same options,
+# so that a caller can place it before drawing
+proc mim_array::preview {x y args} {
+    variable defaults
+    return [plan $x $y [draw::options mim_array $defaults $args]]
+}
+
 # array in the edit cell
 proc mim_array {x y args} {
-    set options [draw::options mim_array [dict create w 5.42 l 5.42 rows 1 cols 1 map {} \
-        gap_x 1.8 gap_y 1.6 frame 1.0 cover 0 bus 0.6 exit bottom name cap labels {}] $args]
+    set options [draw::options mim_array $mim_array::defaults $args]
     set plan [mim_array::plan $x $y $options]
     set w    [dict get $options w]
     set l    [dict get $options l]

@@ -775,7 +775,7 @@ proc log_figure {log name where} {
 # cell of its own that starts from its operating point, so neither edge
 # sees a discharge left over from the other.
 proc condition_deck {name length_um window_ns} {
-    global headers condition_vdd rd_model cd_unit_w_um cd_unit_l_um
+    global headers condition_vdd rd_model rd_unit_w_um cd_unit_w_um cd_unit_l_um
     global cell_driver_wn_um cell_driver_wp_um cell_detector_wn_um cell_detector_wp_um cell_l_um
     set vdd_v [dict get $condition_vdd $name]
     set half  [expr {$vdd_v / 2.0}]
@@ -808,20 +808,14 @@ proc condition_deck {name length_um window_ns} {
             "XLN_$edge load_$edge out_$edge 0 0 $nfet [lindex $detector 0]" \
             "XLP_$edge load_$edge out_$edge vdd vdd $pfet [lindex $detector 1]"
     }
+    lassign [rc::unit_cards [dict create model $rd_model w_um $rd_unit_w_um l_um $length_um] \
+        [dict create w_um $cd_unit_w_um l_um $cd_unit_l_um]] unit_elements unit_control
     lappend lines \
         "* units" \
-        "XRU ru 0 0 $rd_model l=$length_um" \
-        "VRU ru 0 dc 1m" \
-        "XCU cu 0 $mim" \
-        "VCU cu 0 dc 0 ac 1" \
+        {*}$unit_elements \
         ".control" \
         "set num_threads=1" \
-        "op" \
-        "let r_unit_ohm = 1m / (-i(vru))" \
-        "print r_unit_ohm" \
-        "ac lin 1 1meg 1meg" \
-        "let c_unit_ff = 1e15 * imag(-i(vcu)) / (2 * pi * 1e6)" \
-        "print c_unit_ff" \
+        {*}$unit_control \
         "tran 2p ${stop}n 0 1.5p" \
         "meas tran fall_s trig v(in_fall) val=$half fall=1 targ v(out_fall) val=$half fall=1" \
         "meas tran rise_s trig v(in_rise) val=$half rise=1 targ v(out_rise) val=$half rise=1" \

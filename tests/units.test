@@ -55,6 +55,20 @@ test units-extracted {extracted form leaves out shorted dummies} -body {
         [dict get [cd_of $netlist] count]
 } -result {1 4.8900 3}
 
+test units-capacitors {wiring capacitors keep their values and nets as written} -body {
+    set netlist [load_case units_extracted.spice]
+    set found {}
+    foreach capacitor [dict get $netlist cells rc_core capacitors] {
+        lappend found [dict get $capacitor written] [dict get $capacitor nodes] \
+            [format %.4g [expr {[dict get $capacitor farads] * 1e15}]]
+    }
+    list $found [dict get $netlist spelling clk1b] [dict get $netlist spelling y]
+} -result {{Cw0 {x vss} 12.35 Cw1 {z vss} 0.8123 Cw2 {x y} 0.01889} CLK1B Y}
+
+test units-capacitor-param {a capacitor line with a parameter fails} -body {
+    load_case units_capacitor_param.spice
+} -returnCodes error -match glob -result {units: * line 7: capacitor line is not name, two nets and a value: Cw0 X VSS 1.2e-14 m=2}
+
 test units-hierarchy {subcircuits of the extraction are flattened} -body {
     set netlist [load_case units_hierarchy.spice]
     list [dict get [rd_of $netlist] count] [dict get [cd_of $netlist] count]

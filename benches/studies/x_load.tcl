@@ -93,10 +93,9 @@ proc xload::kind {model} {
     return ""
 }
 
-# Elements of the cell in file order, each a dict of name, kind,
-# model, nodes, params (device instances) or farads (capacitors) and
-# line. The unit parser checks the whole file and gives the devices,
-# and a second pass over its logical lines picks up the capacitors.
+# Elements of the cell in file order: the kit devices and the
+# capacitors that the unit parser returns, each a dict of name, kind,
+# model, nodes, params (devices) or farads (capacitors) and line.
 proc xload::read_cell {path cell} {
     set text [read_text $path netlist]
     set parsed [units::parse $text $path]
@@ -123,59 +122,16 @@ proc xload::read_cell {path cell} {
                 terminals, $model has $terminals"
         }
         dict set device kind $kind
+        dict set device name [dict get $device written]
         dict set elements [dict get $device line] $device
     }
 
-    # capacitors, and the spelling of every net
-    set spelling [dict create]
-    set inside 0
-    foreach {number line} [units::logical_lines $text $path] {
-        set fields [units::tokens $line]
-        set word [string tolower [lindex $fields 0]]
-        if {$word eq ".subckt"} {
-            set inside [expr {[string tolower [lindex $fields 1]] eq $cell}]
-            set nodes [expr {$inside ? [lrange $fields 2 end] : {}}]
-        } elseif {$word eq ".ends"} {
-            set inside 0
-            continue
-        } elseif {!$inside || [string index $word 0] eq "."} {
-            continue
-        } else {
-            switch -- [string index $word 0] {
-                x {
-                    dict set elements $number name [lindex $fields 0]
-                    set nodes {}
-                    foreach field [lrange $fields 1 end-1] {
-                        if {[string first = $field] >= 0} break
-                        lappend nodes $field
-                    }
-                }
-                c {
-                    if {[llength $fields] != 4} {
-                        error "$path line $number: capacitor line is not name, two nets and a value: $line"
-                    }
-                    lassign $fields name first second value
-                    dict set elements $number [dict create \
-                        name   $name \
-                        kind   wire \
-                        model  "" \
-                        nodes  [string tolower [list $first $second]] \
-                        farads [units::number $value "$path line $number"] \
-                        line   $number]
-                    set nodes [list $first $second]
-                }
-                default {
-                    error "$path line $number: element [lindex $fields 0] is of a kind\
-                        the load report does not handle"
-                }
-            }
-        }
-        foreach node $nodes {
-            if {[string first = $node] >= 0} break
-            if {![dict exists $spelling [string tolower $node]]} {
-                dict set spelling [string tolower $node] $node
-            }
-        }
+    # capacitors
+    foreach capacitor [dict get $parsed cells $cell capacitors] {
+        dict set capacitor kind wire
+        dict set capacitor model ""
+        dict set capacitor name [dict get $capacitor written]
+        dict set elements [dict get $capacitor line] $capacitor
     }
 
     set ordered {}
@@ -185,7 +141,7 @@ proc xload::read_cell {path cell} {
     return [dict create \
         ports    [units::ports $parsed $cell] \
         elements $ordered \
-        spelling $spelling]
+        spelling [dict get $parsed spelling]]
 }
 
 proc xload::cell_nets {netlist} {

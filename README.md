@@ -106,7 +106,7 @@ In series the units are strapped head to head in turn, so `r1` is the top head f
 
 ### 6.2 mim_array
 
-`mim_array X Y ?options?` draws rows by cols cap_mim_m3_1 units inside a ring of dummy units. Every bottom plate (met3) joins one met3 frame, and the dummy top plates are tied to that frame, so the dummies drop out of LVS. The top plates are joined on met4 and leave the array through a column gap, the first net of the map at the bottom edge and the second at the top. A map of one net can leave at the top with `-exit top`. Its options are listed in the following table.
+`mim_array X Y ?options?` draws rows by cols cap_mim_m3_1 units inside a ring of dummy units. Every bottom plate (met3) joins one met3 frame, and the dummy top plates are tied to that frame, so the dummies drop out of LVS. The top plates are joined on met4 and leave the array through a column gap, the first net of the map at the bottom edge and the second at the top. A map of one net can leave at the top with `-exit top`. `mim_array::preview X Y ?options?` returns the plan of the array for the same options without drawing it, so that a layout can place the array by its exits first. Its options are listed in the following table.
 
 | Option    | Default   | Meaning                                                      |
 |-----------|-----------|--------------------------------------------------------------|
