@@ -156,3 +156,10 @@ dict set rules resgen.ring_corner          0.31
 dict set rules resgen.head_inset           0.05
 dict set rules resgen.head_outer           0.03
 dict set rules resgen.head_inner           0.025
+
+# ------------------------------------------------------------------
+# guard ring geometry (guard_ring)
+# ------------------------------------------------------------------
+dict set rules guardring.min_width         0.29
+dict set rules guardring.width             0.40
+dict set rules guardring.corner_gap        0.31
