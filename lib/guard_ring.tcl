@@ -33,6 +33,7 @@ proc guard_ring::plan {x1 y1 x2 y2 options} {
         error "guard_ring: box $x1 $y1 $x2 $y2 is smaller than $side_min um on a side"
     }
 
+    set given [list $x1 $y1 $x2 $y2]
     set width [draw::snap $width]
     set x1 [draw::snap $x1] ; set y1 [draw::snap $y1]
     set x2 [draw::snap $x2] ; set y2 [draw::snap $y2]
@@ -86,7 +87,7 @@ proc guard_ring::plan {x1 y1 x2 y2 options} {
             set rects [linsert $rects 0 [list nwell {*}$well]]
         } elseif {[lindex $inner 2] - [lindex $inner 0] < [draw::rule nwell.space]
                   || [lindex $inner 3] - [lindex $inner 1] < [draw::rule nwell.space]} {
-            error "guard_ring: the well opening of box $x1 $y1 $x2 $y2 is under nwell.space, use -well fill"
+            error "guard_ring: the well opening of box $given is under nwell.space, use -well fill"
         } else {
             lassign $well well_x1 well_y1 well_x2 well_y2
             lassign $inner inner_x1 inner_y1 inner_x2 inner_y2

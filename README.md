@@ -156,3 +156,15 @@ At least one device must be given. Finger widths must be at least 0.72 um so tha
 | `vdd`    | metal1 | right side of the PMOS n-tap ring                 |
 
 The terminals of an absent device are left out. With an even finger count `b` has one stripe more than `a`, so `a` is the side to give a sensitive node.
+
+### 6.7 guard_ring_draw
+
+`guard_ring_draw X1 Y1 X2 Y2 ?options?` draws a closed tap ring whose inner edge is the box X1 Y1 X2 Y2. The tap, li1 and met1 bands of the four sides overlap at the corners, and a licon strip and an mcon strip run along the middle of every side, so the ring is closed on all three layers. A p ring is p+ tap in the substrate. An n ring is n+ tap with an n-well band under it, or with `-well fill` an n-well over the whole box, which then also ties the body of PMOS devices inside. Its options are listed in the following table.
+
+| Option   | Default | Meaning                                                   |
+|----------|---------|-----------------------------------------------------------|
+| `-type`  | p       | `p` (p+ tap to VSS) or `n` (n+ tap in n-well to VDD)      |
+| `-width` | 0.40    | band width in um, at least 0.29 so that met1 holds mcon   |
+| `-well`  | ring    | n ring only: `ring` (band under the ring) or `fill`       |
+
+Nothing is placed inside the box, so the caller leaves the clearance to the devices it guards. The returned terminals `bottom`, `top`, `left` and `right` are the metal1 bands of the sides, and `bbox` includes the n-well. The ring cannot be seen by extraction, and `tools/guardring_check` checks it.
