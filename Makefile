@@ -14,8 +14,9 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/common.t
 LIBRARY  := $(wildcard lib/*.tcl) layout/common.tcl
 
 CONFIGS  := primitives rcdd_dac
+RINGS    := $(wildcard layout/rings/*.rings)
 
-.PHONY: all sizing layouts rc test unit signoff clean
+.PHONY: all sizing layouts rc test unit rings signoff clean
 
 all: layouts rc
 
@@ -56,10 +57,19 @@ rc: layouts
 # tests and sign-off
 # ------------------------------------------------------------------
 
-test: unit signoff
+test: unit rings signoff
 
 unit: $(PARAMS)
 	$(TCLSH) tests/all.tcl
+
+# Every cell with a ring list is checked, and no list at all is a failure
+rings: layouts
+	@test -n "$(RINGS)" || (echo "rings: no ring list in layout/rings"; exit 1)
+	@status=0; for list in $(RINGS); do \
+	    cell=$$(basename $$list .rings); \
+	    echo "rings: $$cell"; \
+	    tools/guardring_check build/gds/$$cell.gds $$cell $$list || status=1; \
+	done; exit $$status
 
 signoff: layouts
 	@for c in $(CONFIGS); do signoff run signoff/$$c.toml || exit 1; done
