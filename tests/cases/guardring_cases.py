@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# guardring_cases.py  synthetic guard ring layouts for the tests
+# ------------------------------------------------------------------
+
+# Writes one GDS a case into the folder given on the command line. The
+# GDS are generated for every run and never committed.
+
+import os
+import sys
+
+import klayout.db as db
+
+NWELL = (64, 20)
+DIFF  = (65, 20)
+TAP   = (65, 44)
+POLY  = (66, 20)
+LICON = (66, 44)
+LI1   = (67, 20)
+MCON  = (67, 44)
+MET1  = (68, 20)
+VIA1  = (68, 44)
+MET2  = (69, 20)
+NSDM  = (93, 44)
+PSDM  = (94, 20)
+
+LABEL = {MET1: (68, 5), MET2: (69, 5)}
+
+WIDTH   = 500
+CUT     = 170
+PITCH   = 500
+IMPLANT = 125
+GRID    = 5
+
+
+# ------------------------------------------------------------------
+# drawing
+# ------------------------------------------------------------------
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("top")
+        self.devices = {}
+
+    def box(self, cell, layer, x1, y1, x2, y2):
+        cell.shapes(self.layout.layer(*layer)).insert(db.Box(x1, y1, x2, y2))
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(x, y)))
+
+    def device_cell(self, implant):
+        if implant not in self.devices:
+            cell = self.layout.create_cell(f"fet_{implant[0]}")
+            self.box(cell, DIFF, 0, 0, 1000, 2000)
+            self.box(cell, POLY, 400, -200, 600, 2200)
+            self.box(cell, implant, -125, -125, 1125, 2125)
+            self.devices[implant] = cell
+        return self.devices[implant]
+
+    def device(self, name, x, y, implant=NSDM, parent=None):
+        cell = self.device_cell(implant)
+        parent = parent or self.top
+        instance = parent.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+        instance.set_property(61, name)
+
+    def ring(self, x1, y1, x2, y2, kind="p", cut=(), gap=GRID, missing=(), net="VSS"):
+        """Tap, li1 and met1 ring inside (x1 y1 x2 y2) outwards, cut on the right side."""
+        w = WIDTH
+        middle = (y1 + y2) // 2
+        sides = {
+            "bottom": (x1 - w, y1 - w, x2 + w, y1),
+            "top":    (x1 - w, y2, x2 + w, y2 + w),
+            "left":   (x1 - w, y1, x1, y2),
+            "right":  (x2, y1, x2 + w, y2),
+        }
+        layers = {"tap": TAP, "li1": LI1, "met1": MET1}
+        for layer_name, layer in layers.items():
+            for side, (a, b, c, d) in sides.items():
+                if side in missing:
+                    continue
+                if side == "right" and layer_name in cut:
+                    self.box(self.top, layer, a, b, c, middle)
+                    self.box(self.top, layer, a, middle + gap, c, d)
+                else:
+                    self.box(self.top, layer, a, b, c, d)
+
+        implant = PSDM if kind == "p" else NSDM
+        self.box(self.top, implant, x1 - w - IMPLANT, y1 - w - IMPLANT, x2 + w + IMPLANT, y2 + w + IMPLANT)
+        if kind == "n":
+            self.box(self.top, NWELL, x1 - w - 1000, y1 - w - 1000, x2 + w + 1000, y2 + w + 1000)
+
+        # contacts along every side, kept clear of the cut
+        for side, (a, b, c, d) in sides.items():
+            if side in missing:
+                continue
+            horizontal = (c - a) > (d - b)
+            start, stop = (a, c) if horizontal else (b, d)
+            position = start + PITCH // 2
+            while position + CUT < stop:
+                if not (side == "right" and abs(position - middle) < PITCH):
+                    if horizontal:
+                        x, y = position, (b + d - CUT) // 2
+                    else:
+                        x, y = (a + c - CUT) // 2, position
+                    self.box(self.top, LICON, x, y, x + CUT, y + CUT)
+                    self.box(self.top, MCON, x, y, x + CUT, y + CUT)
+                position += PITCH
+
+        if net and "left" not in missing:
+            self.label(MET1, net, x1 - w // 2, middle)
+
+    def write(self, folder):
+        self.layout.write(os.path.join(folder, f"{self.name}.gds"))
+
+
+def pair(case, x=0, y=0, prefix="pair", implant=NSDM):
+    case.device(f"{prefix}_a", x, y, implant)
+    case.device(f"{prefix}_b", x + 2500, y, implant)
+
+
+# The pair spans (0 0 3500 2000), and its ring sits 2 um clear of it.
+def pair_ring(case, **options):
+    case.ring(-2000, -2000, 5500, 4000, **options)
+
+
+# ------------------------------------------------------------------
+# cases
+# ------------------------------------------------------------------
+
+def build():
+    cases = []
+
+    def case(name):
+        item = Case(name)
+        cases.append(item)
+        return item
+
+    c = case("closed")
+    pair(c)
+    pair_ring(c)
+
+    c = case("gap")
+    pair(c)
+    pair_ring(c, cut=("tap", "li1", "met1"))
+
+    c = case("met1_cut")
+    pair(c)
+    pair_ring(c, cut=("met1",))
+
+    c = case("segment")
+    pair(c)
+    pair_ring(c, missing=("right",))
+
+    c = case("wrong_net")
+    pair(c)
+    pair_ring(c, net="OTHER")
+
+    c = case("two_groups")
+    pair(c)
+    pair_ring(c)
+    c.device("lone_a", 20000, 0)
+
+    c = case("wiring")
+    pair(c)
+    pair_ring(c)
+    c.box(c.top, MET1, -2000, 800, 5500, 1200)
+    c.box(c.top, MET1, 1500, -2000, 2000, 3000)
+
+    c = case("n_ring")
+    pair(c, implant=PSDM)
+    pair_ring(c, kind="n", net="VDD")
+
+    c = case("missing")
+    pair(c)
+
+    c = case("neighbour")
+    pair(c)
+    c.device("next_a", 9000, 0)
+    c.ring(7500, -2000, 11500, 4000)
+
+    c = case("nested_cut")
+    pair(c)
+    pair_ring(c, cut=("met1",))
+    c.ring(-5000, -5000, 8500, 7000)
+
+    c = case("nested_inner_vss")
+    pair(c)
+    pair_ring(c, net="VSS")
+    c.ring(-5000, -5000, 8500, 7000, net="OTHER")
+
+    c = case("nested_inner_other")
+    pair(c)
+    pair_ring(c, net="OTHER")
+    c.ring(-5000, -5000, 8500, 7000, net="VSS")
+
+    c = case("met2_label")
+    pair(c)
+    pair_ring(c, net=None)
+    c.box(c.top, VIA1, -2400, 900, -2200, 1100)
+    c.box(c.top, MET2, -2450, 850, -1000, 1150)
+    c.label(MET2, "VSS", -1200, 1000)
+
+    c = case("hierarchy")
+    block = c.layout.create_cell("block")
+    c.device("m1", 0, 0, parent=block)
+    c.device("m2", 2500, 0, parent=block)
+    instance = c.top.insert(db.CellInstArray(block.cell_index(), db.Trans(0, 0)))
+    instance.set_property(61, "blk")
+    pair_ring(c)
+
+    return cases
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.stderr.write("usage: guardring_cases.py FOLDER\n")
+        return 2
+    os.makedirs(argv[1], exist_ok=True)
+    for item in build():
+        item.write(argv[1])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
