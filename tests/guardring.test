@@ -165,6 +165,16 @@ test guardring-one-pattern-unmatched {a second pattern that matches nothing fail
 } -result {1 {group pair: FAIL (no device matches pair_z)
 guardring_check: FAIL (1 of 1 groups)}}
 
+test guardring-resistor {a device without a gate is enclosed by its poly} -body {
+    check no_gate "res p VSS res_*\n"
+} -result {0 {group res: pass (p ring closed on tap, li1 and met1, net VSS)
+guardring_check: PASS}}
+
+test guardring-no-poly {a device without gate or poly fails} -body {
+    check no_gate "res p VSS res_* plate_a\n"
+} -result {1 {group res: FAIL (device plate_a has no gate or poly)
+guardring_check: FAIL (1 of 1 groups)}}
+
 # ------------------------------------------------------------------
 # inputs
 # ------------------------------------------------------------------

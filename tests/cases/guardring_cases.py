@@ -21,6 +21,7 @@ MCON  = (67, 44)
 MET1  = (68, 20)
 VIA1  = (68, 44)
 MET2  = (69, 20)
+MET3  = (70, 20)
 NSDM  = (93, 44)
 PSDM  = (94, 20)
 
@@ -60,8 +61,8 @@ class Case:
             self.devices[implant] = cell
         return self.devices[implant]
 
-    def device(self, name, x, y, implant=NSDM, parent=None):
-        cell = self.device_cell(implant)
+    def device(self, name, x, y, implant=NSDM, parent=None, cell=None):
+        cell = cell or self.device_cell(implant)
         parent = parent or self.top
         instance = parent.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
         instance.set_property(61, name)
@@ -209,6 +210,18 @@ def build():
     c.device("m2", 2500, 0, parent=block)
     instance = c.top.insert(db.CellInstArray(block.cell_index(), db.Trans(0, 0)))
     instance.set_property(61, "blk")
+    pair_ring(c)
+
+    # A resistor has no gate, so its poly stands for it, and a plate of
+    # metal alone gives the check nothing to enclose.
+    c = case("no_gate")
+    resistor = c.layout.create_cell("resistor")
+    c.box(resistor, POLY, 0, 0, 350, 2000)
+    plate = c.layout.create_cell("plate")
+    c.box(plate, MET3, 0, 0, 1000, 1000)
+    c.device("res_a", 0, 0, cell=resistor)
+    c.device("res_b", 2500, 0, cell=resistor)
+    c.device("plate_a", 1000, 500, cell=plate)
     pair_ring(c)
 
     return cases
