@@ -231,6 +231,15 @@ test guardring-empty-list {a list of comments only fails} -body {
     list $status [regexp {closed.groups names no group} $output]
 } -result {1 1}
 
+# Without its site folders python finds no klayout module, as on a
+# machine without KLayout.
+test guardring-no-klayout {a python without klayout.db fails} -body {
+    set list [write_list closed $pair]
+    set status [catch {exec python3 -I -S $tool [file join $scratch closed.gds] top $list 2>@1} output]
+    list $status [regexp {cannot import klayout.db} $output] \
+        [string match "*guardring_check: FAIL (input)*" $output]
+} -result {1 1 1}
+
 test guardring-usage {a wrong argument count fails} -body {
     set status [catch {exec $tool [file join $scratch closed.gds] top 2>@1} output]
     list $status [regexp {usage: guardring_check GDS CELL GROUPS} $output]
