@@ -122,10 +122,17 @@ test guardring-inner-other {the inner of two closed rings gives the net, OTHER i
 } -result {1 {group pair: FAIL (p ring on net OTHER, not VSS)
 guardring_check: FAIL (1 of 1 groups)}}
 
-# An outer ring closed on met1 must not stand in for the cut met1 of the
-# inner ring, even on the same net.
-test guardring-nested-cut {an inner ring cut on met1 inside a closed outer ring fails} -body {
+# A device's own tap ring has no met1, and the whole ring around it guards
+# the group.
+test guardring-nested-cut {an inner ring cut on met1 inside a whole outer ring passes} -body {
     check nested_cut $pair
+} -result {0 {group pair: pass (p ring closed on tap, li1 and met1, net VSS)
+guardring_check: PASS}}
+
+# An outer ring closed on met1 alone must not stand in for the cut met1 of
+# the inner ring, even on the same net.
+test guardring-nested-mixed {an inner ring cut on met1 inside a ring closed on met1 alone fails} -body {
+    check nested_mixed $pair
 } -result {1 {group pair: FAIL (p ring open on met1, no closed met1 ring has mcon to its li1 ring)
 guardring_check: FAIL (1 of 1 groups)}}
 

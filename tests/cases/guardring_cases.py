@@ -187,6 +187,11 @@ def build():
     pair_ring(c, cut=("met1",))
     c.ring(-5000, -5000, 8500, 7000)
 
+    c = case("nested_mixed")
+    pair(c)
+    pair_ring(c, cut=("met1",))
+    c.ring(-5000, -5000, 8500, 7000, cut=("tap", "li1"))
+
     c = case("nested_inner_vss")
     pair(c)
     pair_ring(c, net="VSS")
