@@ -1135,6 +1135,11 @@ set params [dict create \
     s3_w_um               $s3_w_um \
     s4_w_um               $s4_w_um \
     switch_l_um           $switch_l_um \
+    cell_driver_wn_um     $cell_driver_wn_um \
+    cell_driver_wp_um     $cell_driver_wp_um \
+    cell_detector_wn_um   $cell_detector_wn_um \
+    cell_detector_wp_um   $cell_detector_wp_um \
+    cell_l_um             $cell_l_um \
     zcd_pair_w_um         $zcd_pair_w_um \
     zcd_pair_l_um         $zcd_pair_l_um \
 ]
