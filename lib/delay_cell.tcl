@@ -88,8 +88,9 @@ proc delay_cell::strap_to_strip {strap strip} {
 # delay_cell_draw
 # ------------------------------------------------------------------
 
-# delay cell in the edit cell, PMOS left of the NMOS, then R and the MiM
-# load above the resistor
+# delay cell in the edit cell, X and Y at the lower left corner of the
+# PMOS well. The MiM load sits over the resistor, centred on its exit,
+# and can reach left of X.
 proc delay_cell_draw {name x y args} {
     set options [draw::options delay_cell_draw [delay_cell::defaults] $args]
     dict with options {}
@@ -198,7 +199,7 @@ proc delay_cell_draw {name x y args} {
     draw::via1_column $ring_right_x [expr {$tie_y - $via1 / 2.0}] [expr {$tie_y + $via1 / 2.0}]
 
     # terminals and extent
-    set extent [list [lindex [dict get $pmos bbox] 0] \
+    set extent [list [expr {min($c_x1, [lindex [dict get $pmos bbox] 0])}] \
         [expr {min([lindex $rail 1], [lindex [dict get $pmos bbox] 1])}] \
         [expr {max($c_x2, [lindex [dict get $resistor bbox] 2])}] $c_y2]
     box values 0 0 0 0
