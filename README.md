@@ -157,6 +157,24 @@ At least one device must be given. Finger widths must be at least 0.72 um so tha
 
 The terminals of an absent device are left out. With an even finger count `b` has one stripe more than `a`, so `a` is the side to give a sensitive node.
 
+### 6.4 delay_cell_draw
+
+`delay_cell_draw NAME X Y ?options?` draws an inverter that drives node OUT through a series res_xhigh_po resistor, with a MiM load from OUT to VSS. The PMOS and the NMOS are two `switch_draw` devices, the resistor is a `resistor_array` in series with one dummy at each end and the load is a one-row `mim_array` whose frame is VSS. X and Y are the lower left corner of the PMOS well. The defaults are the sizing script's delay cell, read from `build/sizing/params.tcl`, so that the drawn delay moves with R_d C_d. Its options are listed in the following table.
+
+| Option     | Default (sizing key)  | Meaning                           |
+|------------|-----------------------|-----------------------------------|
+| `-wn`      | `cell_driver_wn_um`   | NMOS width in um                  |
+| `-wp`      | `cell_driver_wp_um`   | PMOS width in um                  |
+| `-l`       | `cell_l_um`           | gate length in um                 |
+| `-r_units` | 1                     | resistor units in series          |
+| `-r_w`     | `rd_unit_w_um`        | resistor unit width in um         |
+| `-r_l`     | `rd_unit_l_um`        | resistor unit length in um        |
+| `-c_units` | 1                     | MiM units in parallel             |
+| `-c_w`     | `cd_unit_w_um`        | MiM unit width in um              |
+| `-c_l`     | `cd_unit_l_um`        | MiM unit length in um             |
+
+The returned terminals are `in` (metal2 gate run), `out` (metal3 wire to the MiM top plate), `vdd` (metal1, the PMOS tap ring) and `vss` (metal1 rail), with a `bbox` of the whole cell.
+
 ### 6.7 guard_ring_draw
 
 `guard_ring_draw X1 Y1 X2 Y2 ?options?` draws a closed tap ring whose inner edge is the box X1 Y1 X2 Y2. The tap, li1 and met1 bands of the four sides overlap at the corners, and a licon strip and an mcon strip run along the middle of every side, so the ring is closed on all three layers. A p ring is p+ tap in the substrate. An n ring is n+ tap with an n-well band under it, or with `-well fill` an n-well over the whole box, which then also ties the body of PMOS devices inside. Its options are listed in the following table.
