@@ -156,3 +156,12 @@ dict set rules resgen.ring_corner          0.31
 dict set rules resgen.head_inset           0.05
 dict set rules resgen.head_outer           0.03
 dict set rules resgen.head_inner           0.025
+
+# ------------------------------------------------------------------
+# cascode mirror rows (cascode_mirror_draw)
+# ------------------------------------------------------------------
+
+# The ring centre lines of the two rows are kept 0.48 um apart. The tap
+# cuts of two generator rings do not line up, so the rings must not share
+# a side, and at this gap the taps clear tap.3 while the n-wells overlap.
+dict set rules mirror.row_gap              0.48
