@@ -84,13 +84,13 @@ proc cascode_mirror_draw {name x y args} {
         error "cascode_mirror_draw: ratio $ratio with $ref_units reference units cannot be placed symmetrically"
     }
     foreach {option value rows} [list w $w 3 cascode_w $cascode_w 4] {
-        set needed [expr {$rows * $strap + ($rows - 1) * $metal2_space + 2 * $metal1_end}]
+        set needed [format %.2f [expr {$rows * $strap + ($rows - 1) * $metal2_space + 2 * $metal1_end}]]
         if {![string is double -strict $value] || $value < $needed} {
             error "cascode_mirror_draw: -$option $value is under the $needed um that $rows strap rows need"
         }
     }
     foreach {option value} [list l $l cascode_l $cascode_l] {
-        if {![string is double -strict $value] || $value < [draw::rule mosgen.alternate_contact_l]} {
+        if {![string is double -strict $value] || $value < [draw::rule mosgen.alternate_contact_l] - 1e-9} {
             error "cascode_mirror_draw: -$option $value is under [draw::rule mosgen.alternate_contact_l] um"
         }
     }

@@ -1,0 +1,201 @@
+# ------------------------------------------------------------------
+# mirror.test  cascode mirror bench, hand check and options
+# ------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set cases   [file join $root tests cases]
+set pdk     [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] mirror_test_[pid]]
+
+source [file join $root benches rc.tcl]
+source [file join $root lib rules_sky130.tcl]
+source [file join $root lib draw.tcl]
+source [file join $root lib switch.tcl]
+source [file join $root lib cascode_mirror.tcl]
+
+# ------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Kit models at tt, 1.8 V and 27 C, the cards the sign-off writes for tt
+proc tt_header {} {
+    global pdk
+    set models $pdk/sky130A/libs.tech/combined
+    set lines {
+        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
+        ".param process_mc_factor=1" ".param mismatch_factor=1"
+    }
+    foreach file {
+        parameters_fet_tt parameters_res_nom parameters_cap_nom models_global
+        models_fet models_resistors models_capacitors
+    } {
+        lappend lines ".include $models/continuous/$file.spice"
+    }
+    lappend lines ".include $models/corners/tt.spice" \
+        ".include $models/rescap/res_typical__cap_typical.spice" \
+        ".temp 27" ".param vdd=1.8"
+    return [join $lines \n]
+}
+
+# A missing simulator or kit fails the simulation tests instead of
+# skipping them.
+proc require_ngspice {} {
+    global pdk
+    if {[auto_execok ngspice] eq "" || ![file isdirectory $pdk/sky130A]} {
+        error "ngspice and $pdk/sky130A are needed for this test"
+    }
+}
+
+# The bench deck on the given cell files, with more control lines before
+# its .endc, run at tt. Returns the log.
+proc run_bench {name cells {extra {}}} {
+    global root scratch
+    require_ngspice
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    rc::spiceinit $folder
+    set bench [split [read_text [file join $root benches prim_mirror.sp]] \n]
+    set body [join [lrange $bench 1 end] \n]
+    if {[string first ".endc" $body] < 0} {
+        error "benches/prim_mirror.sp has no .endc"
+    }
+    set body [string map [list ".endc" "[join $extra \n]\n.endc"] $body]
+    set includes [lmap path $cells {format ".include %s" $path}]
+    set deck [join [list "* [lindex $bench 0] ($name)" [tt_header] {*}$includes $body] \n]
+    return [rc::ngspice $folder $name $deck]
+}
+
+proc figure {log name} {
+    return [rc::log_value $log $name "the mirror bench"]
+}
+
+# Error of a primitive call, or "checked" when the parameter checks pass
+# and the first Magic command fails instead
+proc draw_error {args} {
+    if {[catch {cascode_mirror_draw test 0 0 {*}$args} message]} {
+        if {[string match "cascode_mirror_draw:*" $message]} {
+            return $message
+        }
+        return checked
+    }
+    return drawn
+}
+
+set tail_cell [file join $root cells prim_cm_tail.spice]
+set sink_cell [file join $root cells prim_cm_sink.spice]
+
+# ------------------------------------------------------------------
+# output resistance against g_m r_o r_o
+# ------------------------------------------------------------------
+
+# Each of the 20 output fingers is a cascode over a mirror device, and the
+# cascode source moves with its body at VDD, so the row gives
+# R = ((g_mc + g_mbc) r_oc r_om + r_oc + r_om) / 20.
+test mirror-rout-hand {tail output resistance at tt within 20 % of g_m r_o r_o} -body {
+    set device "msky130_fd_pr__pfet_01v8"
+    set extra [list \
+        "let cascode_gm = @m.xta.xco1.$device\[gm\]" \
+        "let cascode_gmb = @m.xta.xco1.$device\[gmbs\]" \
+        "let cascode_gds = @m.xta.xco1.$device\[gds\]" \
+        "let mirror_gds = @m.xta.xmo1.$device\[gds\]" \
+        {echo "cascode_gm = $&cascode_gm"} \
+        {echo "cascode_gmb = $&cascode_gmb"} \
+        {echo "cascode_gds = $&cascode_gds"} \
+        {echo "mirror_gds = $&mirror_gds"}]
+    set log [run_bench rout_hand [list $tail_cell $sink_cell] $extra]
+    set cascode_ro [expr {1.0 / [figure $log cascode_gds]}]
+    set mirror_ro  [expr {1.0 / [figure $log mirror_gds]}]
+    set gain [expr {([figure $log cascode_gm] + [figure $log cascode_gmb]) * $cascode_ro}]
+    set hand_mohm [expr {(($gain + 1.0) * $mirror_ro + $cascode_ro) / 20.0 / 1e6}]
+    set ratio [expr {[figure $log tail_rout_mohm] / $hand_mohm}]
+    if {$ratio < 0.8 || $ratio > 1.25} {
+        error "bench gives [figure $log tail_rout_mohm] Mohm, hand [format %.3f $hand_mohm] Mohm"
+    }
+    return ok
+} -result ok
+
+# ------------------------------------------------------------------
+# ratio error against a unit count
+# ------------------------------------------------------------------
+
+# One output finger of twenty taken out must read 19 / 20 - 1, so a
+# swapped sign or a wrong nominal ratio in the bench shows here.
+test mirror-ratio-missing-finger {tail with 19 output fingers reads -5 % at tt} -body {
+    set log [run_bench missing_finger [list [file join $cases mirror_tail_19.spice] $sink_cell]]
+    set error_pct [figure $log tail_ratio_error_pct]
+    expr {abs($error_pct + 5.0) < 0.3}
+} -result 1
+
+test mirror-ratio-full {full tail and sink read within the rows at tt} -body {
+    set log [run_bench full [list $tail_cell $sink_cell]]
+    list [expr {abs([figure $log tail_ratio_error_pct]) < 0.5}] \
+        [expr {abs([figure $log sink_ratio_error_pct]) < 0.5}] \
+        [expr {[figure $log tail_rout_mohm] > 3}] [expr {[figure $log sink_rout_mohm] > 2}]
+} -result {1 1 1 1}
+
+# A bench without its cells must void the run, never print figures
+test mirror-bench-no-cell {the bench fails when a cell is missing} -body {
+    run_bench no_cell [list $tail_cell]
+} -returnCodes error -match glob -result {ngspice*}
+
+test mirror-bench-garbled-cell {the bench fails on a garbled cell} -body {
+    run_bench garbled [list [file join $cases mirror_garbled.spice] $sink_cell]
+} -returnCodes error -match glob -result {ngspice*}
+
+# ------------------------------------------------------------------
+# primitive options
+# ------------------------------------------------------------------
+
+set base {-type pfet -w 4 -l 1 -ratio 5 -ref_units 2 -cascode_w 4 -cascode_l 1}
+
+test mirror-option-unknown {an unknown option is an error} -body {
+    draw_error {*}$base -widths 4
+} -result {cascode_mirror_draw: unknown option -widths}
+
+test mirror-option-type {the device type is nfet or pfet} -body {
+    draw_error {*}[dict replace $base -type nokit]
+} -result {cascode_mirror_draw: -type is nfet or pfet, not nokit}
+
+test mirror-option-symmetric {an odd count of output units is refused} -body {
+    list [draw_error {*}[dict replace $base -ref_units 1]] [draw_error {*}$base]
+} -result {{cascode_mirror_draw: ratio 5 with 1 reference units cannot be placed symmetrically} checked}
+
+test mirror-option-fingers {fingers per unit must be even and positive} -body {
+    list [draw_error {*}$base -fingers 3] [draw_error {*}$base -fingers 0] \
+        [draw_error {*}$base -fingers x] [draw_error {*}$base -fingers 4]
+} -result {{cascode_mirror_draw: -fingers 3 must be even, so every unit shares its drain} {cascode_mirror_draw: -fingers 0 is not a positive integer} {cascode_mirror_draw: -fingers x is not a positive integer} checked}
+
+# Three strap rows of 0.28 um with 0.14 um between and 0.03 um ends need
+# 1.18 um on a mirror finger, four rows need 1.60 um on a cascode finger.
+test mirror-option-width {finger widths at and just under the strap rows} -body {
+    list [draw_error {*}[dict replace $base -w 1.175]] [draw_error {*}[dict replace $base -w 1.18]] \
+        [draw_error {*}$base -cascode_w 1.595] [draw_error {*}$base -cascode_w 1.6] \
+        [draw_error {*}[dict replace $base -w wide]]
+} -result {{cascode_mirror_draw: -w 1.175 is under the 1.18 um that 3 strap rows need} checked {cascode_mirror_draw: -cascode_w 1.595 is under the 1.60 um that 4 strap rows need} checked {cascode_mirror_draw: -w wide is under the 1.18 um that 3 strap rows need}}
+
+test mirror-option-length {gate lengths at and just under the alternate contact length} -body {
+    list [draw_error {*}[dict replace $base -l 0.255]] [draw_error {*}[dict replace $base -l 0.26]] \
+        [draw_error {*}$base -cascode_l 0.255]
+} -result {{cascode_mirror_draw: -l 0.255 is under 0.26 um} checked {cascode_mirror_draw: -cascode_l 0.255 is under 0.26 um}}
+
+test mirror-order {reference units sit in the middle of the row} -body {
+    list [cascode_mirror_order 2 1] [cascode_mirror_order 5 2]
+} -result {{out ref out} {out out out out out ref ref out out out out out}}
+
+test mirror-nearest {candidates sort by distance from the centre, ties to the left} -body {
+    list [lsort -command [list cascode_mirror_nearest 0.0] {3.0 -1.0 1.0 -2.5}] \
+        [lsort -command [list cascode_mirror_nearest 0.0] {1.0 -1.0}]
+} -result {{-1.0 1.0 -2.5 3.0} {-1.0 1.0}}
+
+file delete -force $scratch
+cleanupTests
