@@ -34,11 +34,6 @@ proc cascode_mirror_order {ratio ref_units} {
     return [concat [lrepeat $side out] [lrepeat $ref_units ref] [lrepeat $side out]]
 }
 
-# via1 on a stripe or pad, with metal1 under it
-proc cascode_mirror_via1 {x y1 y2} {
-    draw::via1_column $x $y1 $y2
-}
-
 # via2 landing of a metal3 riser
 proc cascode_mirror_landing {x y half_strap} {
     set half [expr {[draw::rule via2.size] / 2.0}]
@@ -128,14 +123,14 @@ proc cascode_mirror_draw {name x y args} {
     foreach offset [dict get $mirror_fingers stripes] net $stripe_nets {
         set stripe_x [expr {$mirror_x + $offset}]
         set row_y [dict get $rows mirror,$net]
-        cascode_mirror_via1 $stripe_x [expr {$row_y - $half_strap}] [expr {$row_y + $half_strap}]
+        draw::via1_column $stripe_x [expr {$row_y - $half_strap}] [expr {$row_y + $half_strap}]
         dict lappend vias mirror,$net $stripe_x
     }
 
     # rail strap onto both ring sides
     set row_y [dict get $rows mirror,$rail]
     foreach side_x [list $ring_x1 $ring_x2] {
-        cascode_mirror_via1 $side_x [expr {$row_y - $half_strap}] [expr {$row_y + $half_strap}]
+        draw::via1_column $side_x [expr {$row_y - $half_strap}] [expr {$row_y + $half_strap}]
     }
     set extent [dict create mirror,$rail [list $ring_x1 $ring_x2]]
     set first_stripe [expr {$mirror_x + [lindex [dict get $mirror_fingers stripes] 0]}]
@@ -151,7 +146,7 @@ proc cascode_mirror_draw {name x y args} {
     set top_y    [expr {$mirror_y + $pad_y}]
     foreach offset [lrange $gates 1 end-1] {
         set gate_x [expr {$mirror_x + $offset}]
-        cascode_mirror_via1 $gate_x [expr {$bottom_y - $via / 2.0}] [expr {$bottom_y + $via / 2.0}]
+        draw::via1_column $gate_x [expr {$bottom_y - $via / 2.0}] [expr {$bottom_y + $via / 2.0}]
         dict lappend vias mirror,gate $gate_x
     }
     set gate_bar [draw::box \
@@ -161,7 +156,7 @@ proc cascode_mirror_draw {name x y args} {
     foreach offset [list [lindex $gates 0] [lindex $gates end]] side_x [list $ring_x1 $ring_x2] {
         set gate_x [expr {$mirror_x + $offset}]
         foreach via_x [list $gate_x $side_x] {
-            cascode_mirror_via1 $via_x [expr {$top_y - $via / 2.0}] [expr {$top_y + $via / 2.0}]
+            draw::via1_column $via_x [expr {$top_y - $via / 2.0}] [expr {$top_y + $via / 2.0}]
         }
         set stub_x1 [expr {min($gate_x, $side_x) - $via / 2.0 - $metal2_end}]
         set stub_x2 [expr {max($gate_x, $side_x) + $via / 2.0 + $metal2_end}]
@@ -221,17 +216,17 @@ proc cascode_mirror_draw {name x y args} {
         if {$kind eq "dummy"} {
             set outer_x [expr {$centre_x < $mirror_x ? $cell_x1 : $cell_x2}]
             set row_y [dict get $rows cascode,in]
-            foreach via_x [concat [lmap offset [dict get $cell_fingers stripes] {expr {$centre_x + $offset}}] $outer_x] {
-                cascode_mirror_via1 $via_x [expr {$row_y - $half_strap}] [expr {$row_y + $half_strap}]
+            set tied [concat [lmap offset [dict get $cell_fingers stripes] {expr {$centre_x + $offset}}] $outer_x]
+            foreach via_x $tied {
+                draw::via1_column $via_x [expr {$row_y - $half_strap}] [expr {$row_y + $half_strap}]
             }
-            set xs [concat [lmap offset [dict get $cell_fingers stripes] {expr {$centre_x + $offset}}] $outer_x]
-            draw::paint metal2 [expr {[tcl::mathfunc::min {*}$xs] - $via / 2.0 - $metal2_end}] \
+            draw::paint metal2 [expr {[tcl::mathfunc::min {*}$tied] - $via / 2.0 - $metal2_end}] \
                 [expr {$row_y - $half_strap}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + $via / 2.0 + $metal2_end}] [expr {$row_y + $half_strap}]
+                [expr {[tcl::mathfunc::max {*}$tied] + $via / 2.0 + $metal2_end}] [expr {$row_y + $half_strap}]
             set bottom_y [expr {$cascode_y - $pad_y}]
             set gate_x [expr {$centre_x + [lindex [dict get $cell_fingers gates] 0]}]
             foreach via_x [list $gate_x $outer_x] {
-                cascode_mirror_via1 $via_x [expr {$bottom_y - $via / 2.0}] [expr {$bottom_y + $via / 2.0}]
+                draw::via1_column $via_x [expr {$bottom_y - $via / 2.0}] [expr {$bottom_y + $via / 2.0}]
             }
             draw::paint metal2 [expr {min($gate_x, $outer_x) - $via / 2.0 - $metal2_end}] \
                 [expr {$bottom_y - $half_strap}] \
@@ -247,7 +242,7 @@ proc cascode_mirror_draw {name x y args} {
             set stripe_x [expr {$centre_x + $offset}]
             set net [expr {$j % 2 ? $drain : $source}]
             set row_y [dict get $rows cascode,$net]
-            cascode_mirror_via1 $stripe_x [expr {$row_y - $half_strap}] [expr {$row_y + $half_strap}]
+            draw::via1_column $stripe_x [expr {$row_y - $half_strap}] [expr {$row_y + $half_strap}]
             dict lappend vias cascode,$net $stripe_x
             lappend strap_x $stripe_x
             incr j
@@ -257,7 +252,7 @@ proc cascode_mirror_draw {name x y args} {
         set vcas_y [expr {$cascode_y + $pad_y}]
         foreach offset [dict get $cell_fingers gates] {
             set gate_x [expr {$centre_x + $offset}]
-            cascode_mirror_via1 $gate_x [expr {$vcas_y - $via / 2.0}] [expr {$vcas_y + $via / 2.0}]
+            draw::via1_column $gate_x [expr {$vcas_y - $via / 2.0}] [expr {$vcas_y + $via / 2.0}]
             lappend vcas_x $gate_x
         }
     }
