@@ -131,6 +131,7 @@ proc cascode_mirror_draw {name x y args} {
     set row_y [dict get $rows mirror,$rail]
     foreach side_x [list $ring_x1 $ring_x2] {
         draw::via1_column $side_x [expr {$row_y - $half_strap}] [expr {$row_y + $half_strap}]
+        dict lappend vias mirror,$rail $side_x
     }
     set extent [dict create mirror,$rail [list $ring_x1 $ring_x2]]
     set first_stripe [expr {$mirror_x + [lindex [dict get $mirror_fingers stripes] 0]}]
@@ -203,6 +204,7 @@ proc cascode_mirror_draw {name x y args} {
     }
     set vcas_y {}
     set vcas_x {}
+    set rail_risers {}
     set strap_x {}
     foreach item $instances {
         lassign $item instance kind nf
@@ -219,6 +221,7 @@ proc cascode_mirror_draw {name x y args} {
             set tied [concat [lmap offset [dict get $cell_fingers stripes] {expr {$centre_x + $offset}}] $outer_x]
             foreach via_x $tied {
                 draw::via1_column $via_x [expr {$row_y - $half_strap}] [expr {$row_y + $half_strap}]
+                dict lappend vias dummy,$instance $via_x
             }
             draw::paint metal2 [expr {[tcl::mathfunc::min {*}$tied] - $via / 2.0 - $metal2_end}] \
                 [expr {$row_y - $half_strap}] \
@@ -231,6 +234,7 @@ proc cascode_mirror_draw {name x y args} {
             draw::paint metal2 [expr {min($gate_x, $outer_x) - $via / 2.0 - $metal2_end}] \
                 [expr {$bottom_y - $half_strap}] \
                 [expr {max($gate_x, $outer_x) + $via / 2.0 + $metal2_end}] [expr {$bottom_y + $half_strap}]
+            lappend rail_risers [list $gate_x dummy,$instance]
             continue
         }
 
@@ -263,6 +267,17 @@ proc cascode_mirror_draw {name x y args} {
     foreach net {in out a b} {
         dict set extent cascode,$net [list [tcl::mathfunc::min {*}$strap_x] [tcl::mathfunc::max {*}$strap_x]]
     }
+
+    # The cascode rings reach the rail on metal through the dummy straps,
+    # so the mirror rail strap runs out to the dummy risers.
+    set landing_end [expr {[draw::rule via2.size] / 2.0 + [draw::rule via2.met2_enclosure_end] \
+        - $via / 2.0 - $metal2_end}]
+    lassign [dict get $extent mirror,$rail] rail_x1 rail_x2
+    foreach riser $rail_risers {
+        set rail_x1 [expr {min($rail_x1, [lindex $riser 0] - $landing_end)}]
+        set rail_x2 [expr {max($rail_x2, [lindex $riser 0] + $landing_end)}]
+    }
+    dict set extent mirror,$rail [list $rail_x1 $rail_x2]
 
     # strap bars
     set result [dict create]
@@ -320,6 +335,26 @@ proc cascode_mirror_draw {name x y args} {
         cascode_mirror_landing $found $upper_y $half_strap
         draw::paint metal3 [expr {$found - $riser_half}] [expr {$lower_y - $riser_half}] \
             [expr {$found + $riser_half}] [expr {$upper_y + $riser_half}]
+    }
+
+    foreach riser $rail_risers {
+        lassign $riser riser_x key
+        foreach via_x [concat [dict get $vias mirror,$rail] [dict get $vias $key]] {
+            if {abs($via_x - $riser_x) < $clearance} {
+                error "cascode_mirror_draw: no clear place for the rail riser at $riser_x"
+            }
+        }
+        foreach other $taken {
+            if {abs($other - $riser_x) < $riser_pitch} {
+                error "cascode_mirror_draw: the rail riser at $riser_x meets another riser"
+            }
+        }
+        set lower_y [dict get $rows mirror,$rail]
+        set upper_y [dict get $rows cascode,in]
+        cascode_mirror_landing $riser_x $lower_y $half_strap
+        cascode_mirror_landing $riser_x $upper_y $half_strap
+        draw::paint metal3 [expr {$riser_x - $riser_half}] [expr {$lower_y - $riser_half}] \
+            [expr {$riser_x + $riser_half}] [expr {$upper_y + $riser_half}]
     }
 
     # ------------------------------------------------------------------
