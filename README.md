@@ -175,6 +175,22 @@ The terminals of an absent device are left out. With an even finger count `b` ha
 
 The returned terminals are `in` (metal2 gate run), `out` (metal3 wire to the MiM top plate), `vdd` (metal1, the PMOS tap ring) and `vss` (metal1 rail), with a `bbox` of the whole cell.
 
+### 6.6 cascode_mirror_draw
+
+`cascode_mirror_draw NAME X Y ?options?` draws a low-voltage cascode mirror in two rows, the mirror devices in one row and their cascodes in the row above, every gate running the same way. The reference units sit in the middle of the output units (OOOOO RR OOOOO for a ratio of 5 with two reference units), and each row ends in a shorted dummy finger at both ends. The reference cascode's drain is the input and the mirror gates, and the cascode gates are a port of their own (`vcas`), biased from outside. A unit is an even number of fingers that share one drain. Its options are listed in the following table.
+
+| Option        | Default | Meaning                                                   |
+|---------------|---------|-----------------------------------------------------------|
+| `-type`       | pfet    | `pfet` (rail VDD) or `nfet` (rail VSS)                    |
+| `-w`, `-l`    | none    | finger width and length of the mirror devices in um       |
+| `-ratio`      | 1       | output units for each reference unit                      |
+| `-ref_units`  | 1       | reference units                                           |
+| `-fingers`    | 2       | fingers of a unit, even                                   |
+| `-cascode_w`  | `-w`    | finger width of the cascodes in um                        |
+| `-cascode_l`  | `-l`    | finger length of the cascodes in um                       |
+
+The output units must split evenly on both sides of the reference, so ratio times reference units must be even. The finger widths must hold three strap rows (mirror) and four (cascode), and both lengths must be at least 0.26 um. The returned terminals are `in`, `out`, `vcas` and `gate` on metal2 and the rail (`vdd` or `vss`) on metal1, with a `bbox`.
+
 ### 6.7 guard_ring_draw
 
 `guard_ring_draw X1 Y1 X2 Y2 ?options?` draws a closed tap ring whose inner edge is the box X1 Y1 X2 Y2. The tap, li1 and met1 bands of the four sides overlap at the corners, and a licon strip and an mcon strip run along the middle of every side, so the ring is closed on all three layers. A p ring is p+ tap in the substrate. An n ring is n+ tap with an n-well band under it, or with `-well fill` an n-well over the whole box, which then also ties the body of PMOS devices inside. Its options are listed in the following table.
