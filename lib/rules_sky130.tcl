@@ -163,3 +163,12 @@ dict set rules resgen.head_inner           0.025
 dict set rules guardring.min_width         0.29
 dict set rules guardring.width             0.40
 dict set rules guardring.corner_gap        0.31
+
+# ------------------------------------------------------------------
+# common-centroid pair geometry (cc_pair)
+# ------------------------------------------------------------------
+dict set rules ccpair.min_w                0.50
+dict set rules ccpair.track_gap            0.40
+dict set rules ccpair.joiner_gap           0.30
+dict set rules ccpair.joiner_space         0.28
+dict set rules ccpair.stripe_inset         0.03

@@ -1,0 +1,286 @@
+# ------------------------------------------------------------------
+# cc_pair.tcl  common-centroid differential pair
+# ------------------------------------------------------------------
+
+namespace eval cc_pair {}
+
+# ------------------------------------------------------------------
+# finger plan (pure Tcl)
+# ------------------------------------------------------------------
+
+# Owners of the fingers of one row, dummies (X) at both ends. Each unit is
+# two fingers around a drain stripe, so every stripe next to another unit
+# or a dummy is a source stripe.
+proc cc_pair::sequence {pattern fingers} {
+    if {![string is integer -strict $fingers] || $fingers < 4 || $fingers % 4} {
+        error "cc_pair: fingers per device '$fingers' is not a positive multiple of 4"
+    }
+    switch -- $pattern {
+        abba {
+            set owners X
+            for {set repeat 0} {$repeat < $fingers / 4} {incr repeat} {
+                lappend owners A A B B B B A A
+            }
+            lappend owners X
+        }
+        default {
+            error "cc_pair: pattern is abba, not '$pattern'"
+        }
+    }
+    return $owners
+}
+
+# Net of every stripe: S, DA or DB
+proc cc_pair::stripe_nets {owners} {
+    set count [llength $owners]
+    set nets {}
+    for {set j 0} {$j <= $count} {incr j} {
+        if {$j == 0 || $j == $count || $j % 2} {
+            lappend nets S
+        } else {
+            lappend nets D[lindex $owners [expr {$j - 1}]]
+        }
+    }
+    return $nets
+}
+
+# Sides of the poly contact of every finger, as sky130::mos_draw puts
+# them: alternating from the bottom below the stretched length.
+proc cc_pair::pad_sides {owners alternate} {
+    set sides {}
+    set index 0
+    foreach owner $owners {
+        if {!$alternate} {
+            lappend sides {top bottom}
+        } elseif {$index % 2} {
+            lappend sides top
+        } else {
+            lappend sides bottom
+        }
+        incr index
+    }
+    return $sides
+}
+
+# Heights of the tracks above the diffusion centre. The bottom side is
+# the mirror of the top, so each device has as many short gate stubs as
+# long ones.
+proc cc_pair::tracks {pad_y} {
+    set via2     [draw::rule via2.size]
+    set via2_end [draw::rule via2.met2_enclosure_end]
+    set metal3_h [expr {max([draw::rule met3.width], $via2 + 2 * [draw::rule via2.met3_enclosure])}]
+    set metal2_h [draw::rule via1.size]
+
+    set inner_drain [expr {$pad_y + [draw::rule ccpair.track_gap]}]
+    set outer_drain [expr {$inner_drain + $metal3_h + [draw::rule met3.space]}]
+    set inner_gate  [expr {$outer_drain + $via2 / 2.0 + $via2_end + [draw::rule met2.space] + $metal2_h / 2.0}]
+    set outer_gate  [expr {$inner_gate + $metal2_h + [draw::rule met2.space]}]
+    return [dict create metal3_h $metal3_h metal2_h $metal2_h \
+        inner_drain $inner_drain outer_drain $outer_drain \
+        inner_gate $inner_gate outer_gate $outer_gate]
+}
+
+# ------------------------------------------------------------------
+# cc_pair_draw
+# ------------------------------------------------------------------
+
+# pair in the edit cell, lower left corner of its extent at x y
+proc cc_pair_draw {name x y args} {
+    set options [draw::options cc_pair_draw \
+        [dict create type pfet w 1.0 l 0.18 fingers 4 pattern abba body source] $args]
+    set kind [dict get $options type]
+    set w    [dict get $options w]
+    set l    [dict get $options l]
+    set body [dict get $options body]
+
+    # parameter checks
+    if {$kind ni {nfet pfet}} {
+        error "cc_pair_draw: -type is nfet or pfet, not '$kind'"
+    }
+    if {$body ni {source rail}} {
+        error "cc_pair_draw: -body is source or rail, not '$body'"
+    }
+    if {$kind eq "nfet" && $body eq "source"} {
+        error "cc_pair_draw: an nfet pair sits in the substrate, give -body rail"
+    }
+    set min_w [draw::rule ccpair.min_w]
+    if {![string is double -strict $w] || $w < $min_w} {
+        error "cc_pair_draw: finger width '$w' is under $min_w um"
+    }
+    if {![string is double -strict $l] || $l < 0.15} {
+        error "cc_pair_draw: length '$l' is under 0.15 um"
+    }
+    set owners [cc_pair::sequence [dict get $options pattern] [dict get $options fingers]]
+    set count  [llength $owners]
+
+    set via1       [draw::rule via1.size]
+    set via1_end   [draw::rule via1.met1_enclosure_end]
+    set via2       [draw::rule via2.size]
+    set via2_end   [draw::rule via2.met2_enclosure_end]
+    set metal3_end [draw::rule via2.met3_enclosure]
+    set stripe_m1  [expr {[draw::rule mcon.size] / 2.0 + [draw::rule met1.mcon_enclosure]}]
+    set pad_half   [expr {[draw::rule mcon.size] / 2.0 + [draw::rule met1.mcon_enclosure]}]
+    set pad_side   [expr {[draw::rule mcon.size] / 2.0 + [draw::rule met1.mcon_enclosure_end]}]
+    set fingers    [switch_fingers $kind $w $l $count]
+    set pad_y      [dict get $fingers pad_y]
+    set tracks     [cc_pair::tracks $pad_y]
+    set nets       [cc_pair::stripe_nets $owners]
+    set sides      [cc_pair::pad_sides $owners [dict get $fingers alternate]]
+
+    # device at the origin
+    set instance ${name}_[dict get $options pattern]
+    box values 0 0 0 0
+    set ring_vias [expr {$body eq "rail" ? 100 : 0}]
+    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $instance \
+        w $w l $l nf $count guard 1 viagl $ring_vias viagr $ring_vias
+    set placed [switch_measure $instance]
+
+    # extent around the device centre
+    set joiner_half [expr {$via1 / 2.0}]
+    lassign [dict get $placed ring] ring_x1 ring_y1 ring_x2 ring_y2
+    set centre_x [dict get $placed centre_x]
+    set centre_y [dict get $placed centre_y]
+    set ring_half [expr {[draw::rule licon.size] / 2.0}]
+    set inner_offset [expr {($ring_x2 - $ring_x1) / 2.0 + $ring_half \
+        + [draw::rule ccpair.joiner_gap] + $joiner_half}]
+    set outer_offset [expr {$inner_offset + $via1 + [draw::rule ccpair.joiner_space]}]
+    set track_end [expr {[dict get $tracks outer_gate] + [dict get $tracks metal2_h] / 2.0}]
+    lassign [dict get $placed bbox] device_x1 device_y1 device_x2 device_y2
+    set extent_x1 [expr {min($device_x1 - $centre_x, -$outer_offset - $joiner_half)}]
+    set extent_y1 [expr {min($device_y1 - $centre_y, -$track_end)}]
+    set extent_x2 [expr {max($device_x2 - $centre_x, $outer_offset + $joiner_half)}]
+    set extent_y2 [expr {max($device_y2 - $centre_y, $track_end)}]
+
+    # device to its place
+    set target_x [draw::snap [expr {$x - $extent_x1}]]
+    set target_y [draw::snap [expr {$y - $extent_y1}]]
+    set step_x [expr {round(($target_x - $centre_x) / [magic::i2u 1])}]
+    set step_y [expr {round(($target_y - $centre_y) / [magic::i2u 1])}]
+    select cell $instance
+    if {$step_x > 0} { move e ${step_x}i }
+    if {$step_x < 0} { move w [expr {-$step_x}]i }
+    if {$step_y > 0} { move n ${step_y}i }
+    if {$step_y < 0} { move s [expr {-$step_y}]i }
+    select clear
+    set placed [switch_measure $instance]
+    set cx [dict get $placed centre_x]
+    set cy [dict get $placed centre_y]
+    lassign [dict get $placed ring] ring_x1 ring_y1 ring_x2 ring_y2
+
+    set stripes [lmap offset [dict get $fingers stripes] {expr {$cx + $offset}}]
+    set gates   [lmap offset [dict get $fingers gates] {expr {$cx + $offset}}]
+    set via_top [expr {$cy + $w / 2.0 - $via1_end - [draw::rule ccpair.stripe_inset]}]
+    set via_bottom [expr {$cy - $w / 2.0 + $via1_end + [draw::rule ccpair.stripe_inset]}]
+
+    set y_of [dict create \
+        DB [expr {$cy + [dict get $tracks inner_drain]}] \
+        DA [expr {$cy + [dict get $tracks outer_drain]}] \
+        S  [expr {$cy - [dict get $tracks inner_drain]}] \
+        GA_top    [expr {$cy + [dict get $tracks inner_gate]}] \
+        GB_top    [expr {$cy + [dict get $tracks outer_gate]}] \
+        GB_bottom [expr {$cy - [dict get $tracks inner_gate]}] \
+        GA_bottom [expr {$cy - [dict get $tracks outer_gate]}]]
+
+    # stripes up to their metal3 track
+    set metal2_half [expr {$via2 / 2.0}]
+    foreach stripe_x $stripes net $nets {
+        draw::via1_column $stripe_x $via_bottom $via_top
+        set track_y [dict get $y_of $net]
+        if {$net eq "S"} {
+            set y1 [expr {$track_y - $metal2_half - $via2_end}]
+            set y2 [expr {$via_top + $via1_end}]
+        } else {
+            set y1 [expr {$via_bottom - $via1_end}]
+            set y2 [expr {$track_y + $metal2_half + $via2_end}]
+        }
+        draw::paint metal2 [expr {$stripe_x - $metal2_half}] $y1 [expr {$stripe_x + $metal2_half}] $y2
+        draw::paint via2 [expr {$stripe_x - $metal2_half}] [expr {$track_y - $metal2_half}] \
+            [expr {$stripe_x + $metal2_half}] [expr {$track_y + $metal2_half}]
+    }
+
+    # metal3 tracks, all over the whole row
+    set result [dict create]
+    set metal3_half [expr {[dict get $tracks metal3_h] / 2.0}]
+    set track_x1 [expr {[lindex $stripes 0] - $metal2_half - $metal3_end}]
+    set track_x2 [expr {[lindex $stripes end] + $metal2_half + $metal3_end}]
+    foreach net {S DA DB} {
+        set track_y [dict get $y_of $net]
+        set track [draw::box $track_x1 [expr {$track_y - $metal3_half}] \
+            $track_x2 [expr {$track_y + $metal3_half}]]
+        draw::paint metal3 {*}$track
+        dict set result [string tolower $net] [dict create layer metal3 box $track]
+    }
+
+    # gate stubs, and dummy gates to their outer stripe
+    set pad_offset [dict create top $pad_y bottom [expr {-$pad_y}]]
+    set index -1
+    foreach owner $owners gate_x $gates finger_sides $sides {
+        incr index
+        foreach side $finger_sides {
+            set pad_centre [expr {$cy + [dict get $pad_offset $side]}]
+            if {$owner eq "X"} {
+                set stripe_x [expr {$index == 0 ? [lindex $stripes 0] : [lindex $stripes end]}]
+                set edge [expr {$side eq "top" ? $cy + $w / 2.0 : $cy - $w / 2.0}]
+                draw::paint metal1 [expr {min($stripe_x - $stripe_m1, $gate_x - $pad_side)}] \
+                    [expr {$pad_centre - $pad_half}] \
+                    [expr {max($stripe_x + $stripe_m1, $gate_x + $pad_side)}] \
+                    [expr {$pad_centre + $pad_half}]
+                draw::paint metal1 [expr {$stripe_x - $stripe_m1}] [expr {min($edge, $pad_centre)}] \
+                    [expr {$stripe_x + $stripe_m1}] [expr {max($edge, $pad_centre)}]
+                continue
+            }
+            set track_y [dict get $y_of G${owner}_$side]
+            set sense [expr {$side eq "top" ? 1 : -1}]
+            draw::paint metal1 [expr {$gate_x - $joiner_half}] \
+                [expr {min($pad_centre, $track_y + $sense * ($via1 / 2.0 + $via1_end))}] \
+                [expr {$gate_x + $joiner_half}] \
+                [expr {max($pad_centre, $track_y + $sense * ($via1 / 2.0 + $via1_end))}]
+            draw::paint via1 [expr {$gate_x - $joiner_half}] [expr {$track_y - $via1 / 2.0}] \
+                [expr {$gate_x + $joiner_half}] [expr {$track_y + $via1 / 2.0}]
+        }
+    }
+
+    # Joiners at both ends, GA outermost on the left and GB on the right,
+    # so that the gate tracks of the two devices have one length.
+    set joiners [dict create \
+        GA [list [expr {$cx - $outer_offset}] [expr {$cx + $inner_offset}]] \
+        GB [list [expr {$cx - $inner_offset}] [expr {$cx + $outer_offset}]]]
+    set metal2_h [dict get $tracks metal2_h]
+    dict for {net ends} $joiners {
+        lassign $ends left right
+        set low  [expr {min([dict get $y_of ${net}_top], [dict get $y_of ${net}_bottom])}]
+        set high [expr {max([dict get $y_of ${net}_top], [dict get $y_of ${net}_bottom])}]
+        foreach joiner_x $ends {
+            draw::via1_column $joiner_x [expr {$low - $via1 / 2.0}] [expr {$low + $via1 / 2.0}]
+            draw::via1_column $joiner_x [expr {$high - $via1 / 2.0}] [expr {$high + $via1 / 2.0}]
+            draw::paint metal1 [expr {$joiner_x - $joiner_half}] $low [expr {$joiner_x + $joiner_half}] $high
+        }
+        foreach side {top bottom} {
+            set track_y [dict get $y_of ${net}_$side]
+            set track [draw::box [expr {$left - $joiner_half - $via1_end}] \
+                [expr {$track_y - $metal2_h / 2.0}] \
+                [expr {$right + $joiner_half + $via1_end}] [expr {$track_y + $metal2_h / 2.0}]]
+            draw::paint metal2 {*}$track
+            if {$side eq "top"} {
+                dict set result [string tolower $net] [dict create layer metal2 box $track]
+            }
+        }
+    }
+
+    # body tie
+    set li_half [expr {[draw::rule li1.width] / 2.0}]
+    if {$body eq "source"} {
+        draw::paint locali $ring_x1 [expr {$cy - $li_half}] [lindex $stripes 0] [expr {$cy + $li_half}]
+        draw::paint locali [lindex $stripes end] [expr {$cy - $li_half}] $ring_x2 [expr {$cy + $li_half}]
+    } else {
+        dict set result body [dict create layer metal1 box [draw::box \
+            [expr {$ring_x2 - $pad_half}] [expr {$ring_y1 + [draw::rule mcon.size]}] \
+            [expr {$ring_x2 + $pad_half}] [expr {$ring_y2 - [draw::rule mcon.size]}]]]
+    }
+
+    dict set result instance $instance
+    dict set result bbox [draw::box $x $y [expr {$x + $extent_x2 - $extent_x1}] \
+        [expr {$y + $extent_y2 - $extent_y1}]]
+    box values 0 0 0 0
+    return $result
+}
