@@ -8,9 +8,10 @@ namespace eval cc_pair {}
 # finger plan (pure Tcl)
 # ------------------------------------------------------------------
 
-# Owners of the fingers of one row, dummies (X) at both ends. Each unit is
-# two fingers around a drain stripe, so every stripe next to another unit
-# or a dummy is a source stripe.
+# Owners of the fingers of one row. Each unit is two fingers around a
+# drain stripe, and a dummy (X) stands between units and at both ends, so
+# every source stripe carries the current of exactly one finger and every
+# finger sees the same neighbours.
 proc cc_pair::sequence {pattern fingers} {
     if {![string is integer -strict $fingers] || $fingers < 4 || $fingers % 4} {
         error "cc_pair: fingers per device '$fingers' is not a positive multiple of 4"
@@ -19,9 +20,8 @@ proc cc_pair::sequence {pattern fingers} {
         abba {
             set owners X
             for {set repeat 0} {$repeat < $fingers / 4} {incr repeat} {
-                lappend owners A A B B B B A A
+                lappend owners A A X B B X B B X A A X
             }
-            lappend owners X
         }
         default {
             error "cc_pair: pattern is abba, not '$pattern'"
@@ -30,15 +30,17 @@ proc cc_pair::sequence {pattern fingers} {
     return $owners
 }
 
-# Net of every stripe: S, DA or DB
+# Net of every stripe: the drain inside a unit, S elsewhere
 proc cc_pair::stripe_nets {owners} {
     set count [llength $owners]
     set nets {}
     for {set j 0} {$j <= $count} {incr j} {
-        if {$j == 0 || $j == $count || $j % 2} {
-            lappend nets S
+        set left  [lindex $owners [expr {$j - 1}]]
+        set right [lindex $owners $j]
+        if {$j > 0 && $j < $count && $left eq $right && $left ne "X"} {
+            lappend nets D$left
         } else {
-            lappend nets D[lindex $owners [expr {$j - 1}]]
+            lappend nets S
         }
     }
     return $nets
@@ -118,9 +120,7 @@ proc cc_pair_draw {name x y args} {
     set via2       [draw::rule via2.size]
     set via2_end   [draw::rule via2.met2_enclosure_end]
     set metal3_end [draw::rule via2.met3_enclosure]
-    set stripe_m1  [expr {[draw::rule mcon.size] / 2.0 + [draw::rule met1.mcon_enclosure]}]
     set pad_half   [expr {[draw::rule mcon.size] / 2.0 + [draw::rule met1.mcon_enclosure]}]
-    set pad_side   [expr {[draw::rule mcon.size] / 2.0 + [draw::rule met1.mcon_enclosure_end]}]
     set fingers    [switch_fingers $kind $w $l $count]
     set pad_y      [dict get $fingers pad_y]
     set tracks     [cc_pair::tracks $pad_y]
@@ -211,26 +211,35 @@ proc cc_pair_draw {name x y args} {
         dict set result [string tolower $net] [dict create layer metal3 box $track]
     }
 
-    # gate stubs, and dummy gates to their outer stripe
+    # gate stubs, and dummy gates to the source stripes on either side
     set pad_offset [dict create top $pad_y bottom [expr {-$pad_y}]]
     set index -1
     foreach owner $owners gate_x $gates finger_sides $sides {
         incr index
         foreach side $finger_sides {
             set pad_centre [expr {$cy + [dict get $pad_offset $side]}]
+            set sense [expr {$side eq "top" ? 1 : -1}]
             if {$owner eq "X"} {
-                set stripe_x [expr {$index == 0 ? [lindex $stripes 0] : [lindex $stripes end]}]
-                set edge [expr {$side eq "top" ? $cy + $w / 2.0 : $cy - $w / 2.0}]
-                draw::paint metal1 [expr {min($stripe_x - $stripe_m1, $gate_x - $pad_side)}] \
-                    [expr {$pad_centre - $pad_half}] \
-                    [expr {max($stripe_x + $stripe_m1, $gate_x + $pad_side)}] \
-                    [expr {$pad_centre + $pad_half}]
-                draw::paint metal1 [expr {$stripe_x - $stripe_m1}] [expr {min($edge, $pad_centre)}] \
-                    [expr {$stripe_x + $stripe_m1}] [expr {max($edge, $pad_centre)}]
+                set left_x  [lindex $stripes $index]
+                set right_x [lindex $stripes [expr {$index + 1}]]
+                draw::paint metal1 [expr {$gate_x - $joiner_half}] \
+                    [expr {$pad_centre - $via1 / 2.0 - $via1_end}] \
+                    [expr {$gate_x + $joiner_half}] [expr {$pad_centre + $via1 / 2.0 + $via1_end}]
+                draw::paint via1 [expr {$gate_x - $joiner_half}] [expr {$pad_centre - $via1 / 2.0}] \
+                    [expr {$gate_x + $joiner_half}] [expr {$pad_centre + $via1 / 2.0}]
+                set bridge_y1 [expr {$pad_centre - $via1 / 2.0}]
+                set bridge_y2 [expr {$pad_centre + $via1 / 2.0}]
+                draw::paint metal2 [expr {$left_x - $metal2_half}] $bridge_y1 \
+                    [expr {$right_x + $metal2_half}] $bridge_y2
+                if {$side eq "top"} {
+                    foreach stripe_x [list $left_x $right_x] {
+                        draw::paint metal2 [expr {$stripe_x - $metal2_half}] $via_top \
+                            [expr {$stripe_x + $metal2_half}] $bridge_y2
+                    }
+                }
                 continue
             }
             set track_y [dict get $y_of G${owner}_$side]
-            set sense [expr {$side eq "top" ? 1 : -1}]
             draw::paint metal1 [expr {$gate_x - $joiner_half}] \
                 [expr {min($pad_centre, $track_y + $sense * ($via1 / 2.0 + $via1_end))}] \
                 [expr {$gate_x + $joiner_half}] \
