@@ -5,12 +5,12 @@ prim_pair input-referred offset of the common-centroid pairs
 * ------------------------------------------------------------------
 
 * Input B of each pair is driven from the difference of the two drain
-* currents with a gain of 1e7 V/A, so at the operating point the drain
+* currents with a gain of 1e8 V/A, so at the operating point the drain
 * currents are equal and V(B) - V(A) is the input-referred offset.
 
 .param supply = {vdd}
 .param drain  = 0.4
-.param gain   = 1e7
+.param gain   = 1e8
 
 VDD   vdd  0  {supply}
 
