@@ -5,12 +5,12 @@ prim_pair input-referred offset of the common-centroid pairs
 * ------------------------------------------------------------------
 
 * Input B of each pair is driven from the difference of the two drain
-* currents with a gain of 1e8 V/A, so at the operating point the drain
+* currents with a gain of 1e7 V/A, so at the operating point the drain
 * currents are equal and V(B) - V(A) is the input-referred offset.
 
 .param supply = {vdd}
 .param drain  = 0.4
-.param gain   = 1e8
+.param gain   = 1e7
 
 VDD   vdd  0  {supply}
 
@@ -29,6 +29,10 @@ BQB   qgb  0    V = v(qga) + {gain} * (i(VQDB) - i(VQDA))
 VQDA  qda  0    {drain}
 VQDB  qdb  0    {drain}
 XQ    qga  qgb  qda  qdb  qs  0  prim_cc_quant
+
+* start each loop at its balance, away from the far solutions of a
+* high-gain loop
+.nodeset v(zgb)=0.2 v(qgb)=0.5
 
 .control
 set num_threads=1

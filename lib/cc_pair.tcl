@@ -222,9 +222,11 @@ proc cc_pair_draw {name x y args} {
             if {$owner eq "X"} {
                 set left_x  [lindex $stripes $index]
                 set right_x [lindex $stripes [expr {$index + 1}]]
-                draw::paint metal1 [expr {$gate_x - $joiner_half}] \
-                    [expr {$pad_centre - $via1 / 2.0 - $via1_end}] \
-                    [expr {$gate_x + $joiner_half}] [expr {$pad_centre + $via1 / 2.0 + $via1_end}]
+                # The enclosure runs along the row, because the stripe ends are
+                # too close below an nfet pad.
+                draw::paint metal1 [expr {$gate_x - $joiner_half - $via1_end}] \
+                    [expr {$pad_centre - $via1 / 2.0}] \
+                    [expr {$gate_x + $joiner_half + $via1_end}] [expr {$pad_centre + $via1 / 2.0}]
                 draw::paint via1 [expr {$gate_x - $joiner_half}] [expr {$pad_centre - $via1 / 2.0}] \
                     [expr {$gate_x + $joiner_half}] [expr {$pad_centre + $via1 / 2.0}]
                 set bridge_y1 [expr {$pad_centre - $via1 / 2.0}]

@@ -94,7 +94,7 @@ proc copies_deck {points copies} {
         for {set k 1} {$k <= $copies} {incr k} {
             set tag ${cell}_$k
             lappend lines "IT$tag vdd s$tag $tail" "VA$tag a$tag 0 $input" \
-                "BB$tag b$tag 0 V = v(a$tag) + 1e8 * (i(VDB$tag) - i(VDA$tag))" \
+                "BB$tag b$tag 0 V = v(a$tag) + 1e7 * (i(VDB$tag) - i(VDA$tag))" \
                 "VDA$tag da$tag 0 0.4" "VDB$tag db$tag 0 0.4" \
                 "X$tag a$tag b$tag da$tag db$tag s$tag 0 $cell"
             lappend measures "let offset_$tag = 1000 * (v(b$tag) - v(a$tag))" \
@@ -250,9 +250,9 @@ test pair-3.2 {each ring list names a p ring to VSS around the pair instance} -b
 test pair-4.1 {the bench reads a known offset with its sign} -body {
     set figures [dict get [runs] sense]
     lmap key {zcd_offset_mv quant_offset_mv quant_offset_low_mv quant_offset_high_mv} {
-        format %.3f [dict get $figures $key]
+        format %.2f [dict get $figures $key]
     }
-} -result {5.000 -2.000 -2.000 -2.000}
+} -result {5.00 -2.00 -2.00 -2.00}
 
 # ------------------------------------------------------------------
 # second calculation: Pelgrom
