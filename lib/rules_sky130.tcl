@@ -172,3 +172,12 @@ dict set rules guardring.corner_gap        0.31
 # cuts of two generator rings do not line up, so the rings must not share
 # a side, and at this gap the taps clear tap.3 while the n-wells overlap.
 dict set rules mirror.row_gap              0.48
+
+# ------------------------------------------------------------------
+# common-centroid pair geometry (cc_pair)
+# ------------------------------------------------------------------
+dict set rules ccpair.min_w                0.50
+dict set rules ccpair.track_gap            0.40
+dict set rules ccpair.joiner_gap           0.30
+dict set rules ccpair.joiner_space         0.28
+dict set rules ccpair.stripe_inset         0.03
