@@ -15,6 +15,8 @@ The following table lists the cells of the DAC and where each one stands.
 | rcdd_dac   | no        | no     | listed in `signoff/pending`                  |
 | quantizer  | no        | no     | listed in `signoff/pending`                  |
 
+The seven primitives of the library are signed off in `signoff/primitives.toml` at two parameter points each, with the characterisation rows of the switches, the input pair, the cascode mirror and the delay cell met at tt, ss and ff. Their figures are in `doc/primitives.rst`.
+
 Every open item of the specification is a row of `signoff/pending`, which CI prints.
 
 The operating point comes from `make sizing` of 2026-12-22. T_d is 3.595 ns and R_d C_d is 5.188 ns at tt, with one R_d unit of 5225.9 ohm (W 1.41 um, L 3.505 um) and 16 C_d units of 62.050 fF, both from ngspice runs of one unit with the kit models. ngspice applies no tc1 or tc2 to the res_xhigh_po body, so the simulated R_d is flat over temperature and R_d C_d at ss is 1.323 of tt. The sizing script prints the model-intended factor beside it. The rc row, the width of Z above VREF2 against eq. (1), is -0.02 % at tt, +0.24 % at ss and -0.34 % at ff in `signoff run signoff/rcdd_dac.toml` of 2026-12-22. The attempts, the load on X by element and the crossing runs are in `doc/rc_core.rst`.
@@ -23,16 +25,16 @@ The operating point comes from `make sizing` of 2026-12-22. T_d is 3.595 ns and 
 
 The project needs the following tools on the path.
 
-| Tool      | Version                  | Used for                                      |
-|-----------|--------------------------|-----------------------------------------------|
-| Magic     | 8.3                      | layout generation, extraction                 |
-| Netgen    | 1.5                      | LVS inside sign-off                           |
-| ngspice   | 45                       | every testbench                               |
-| KLayout   | 0.30                     | DRC inside sign-off                           |
-| tclsh     | 8.6 with tcltest         | sizing, bench drivers, tests                  |
-| python3   | with docutils            | the test of the review table                  |
-| patch     | any                      | fault patches, applied by signoff             |
-| signoff   | 1.6                      | the project's sign-off                        |
+| Tool      | Version                   | Used for                                           |
+|-----------|---------------------------|----------------------------------------------------|
+| Magic     | 8.3                       | layout generation, extraction                      |
+| Netgen    | 1.5                       | LVS inside sign-off                                |
+| ngspice   | 45                        | every testbench                                    |
+| KLayout   | 0.30                      | DRC inside sign-off                                |
+| tclsh     | 8.6 with tcltest          | sizing, bench drivers, tests                       |
+| python3   | with docutils and klayout | the test of the review table, the guard ring check |
+| patch     | any                       | fault patches, applied by signoff                  |
+| signoff   | 1.6                       | the project's sign-off                             |
 
 The sky130A PDK is read from `$PDK_ROOT` (default `/opt/pdk`). `signoff run signoff/NAME.toml` is the sign-off of a configuration, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -40,9 +42,11 @@ The sky130A PDK is read from `$PDK_ROOT` (default `/opt/pdk`). `signoff run sign
 
 `make` runs the sizing script, builds every layout into `build/` and runs the rc testbench at tt through `benches/sim_tt.tcl`, which prints the figures and each row as met or missed. A missed row is reported as a miss and `make` still exits 0, because the row stands in `signoff/pending`. A run that gives no figure, a layout script that fails in Magic and a sign-off error make it exit non-zero.
 
-`make test` runs the project's own tests (`tclsh tests/all.tcl`) and `signoff run` for every configuration (`signoff/primitives.toml` and `signoff/rcdd_dac.toml`). `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending`, prints the verdict of each configuration on a line of its own and closes with the count of the project's own tests that passed and failed. A configuration that ends neither in PASS nor in OPEN, or a `make test` that fails, adds a failure to that count.
+`make test` runs the project's own tests (`tclsh tests/all.tcl`), the guard ring check of every cell with a ring list (`make rings`) and `signoff run` for every configuration (`signoff/primitives.toml` and `signoff/rcdd_dac.toml`). `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending`, prints the verdict of each configuration on a line of its own and closes with the count of the project's own tests that passed and failed. A configuration that ends neither in PASS nor in OPEN, or a `make test` that fails, adds a failure to that count.
 
 When the locked specification changes, the copy in the project is renewed by hand with `rsync -rl --exclude pending ../shared/lock/ .` and committed. CI never copies it, because `signoff run` compares the committed copy with the lock.
+
+`tools/guardring_check GDS CELL LIST` is the project's own check of guard rings, which extraction cannot see. The list, one per cell in `layout/rings/CELL.rings`, holds one protected group a line as `GROUP RING NET DEVICES...`, where RING is `p` (p+ tap in the substrate) or `n` (n+ tap in n-well) and DEVICES are glob patterns on the instance names of the generator devices. A group passes when its gates lie inside a ring that is closed on tap, li1 and met1, joined by licon and mcon, and on the labelled net NET. The check prints a line for each group and exits non-zero on a failed group or on any input it cannot read. The faults guard_ring_open and guard_ring_missing of `signoff/primitives.toml` cut and remove the ring of prim_cc_zcd and must be caught by it.
 
 The plan studies run outside CI with `tclsh benches/studies/run_studies.tcl` after `make sizing`. Two studies read the extracted rc_core of a sign-off run of rcdd_dac. `tclsh benches/studies/x_load.tcl --netlist FILE --header FILE --out DIR` splits the load on X and Z by element, and `tclsh benches/studies/rc_crossings.tcl` runs the rc testbench at the two crossings of transistors against passives.
 
@@ -59,6 +63,9 @@ The folders of the repository are listed in the following table.
 | `benches/`        | ngspice decks and tclsh drivers                            |
 | `benches/studies/`| plan studies run outside CI                                |
 | `signoff/`        | configurations, locked limits, the pending list            |
+| `signoff/parts/`  | sign-off entries of the four newer primitives              |
+| `tools/`          | the guard ring check                                       |
+| `layout/rings/`   | protected device groups of each ringed cell                |
 | `doc/`            | design review table and the rc_core report                 |
 | `tests/`          | tcltest files                                              |
 | `tests/cases/`    | test inputs written by the project                         |
@@ -174,6 +181,21 @@ The terminals of an absent device are left out. With an even finger count `b` ha
 | `-c_l`     | `cd_unit_l_um`        | MiM unit length in um             |
 
 The returned terminals are `in` (metal2 gate run), `out` (metal3 wire to the MiM top plate), `vdd` (metal1, the PMOS tap ring) and `vss` (metal1 rail), with a `bbox` of the whole cell.
+
+### 6.5 cc_pair_draw
+
+`cc_pair_draw NAME X Y ?options?` draws two matched devices A and B of one type as one generator instance (NAME_abba) with its own tap ring. With four fingers a device the finger order is X AA X BB X BB X AA X, where each unit is two fingers around its drain and X is a shorted dummy, so every source stripe carries the current of one finger only. The common source and both drains run on metal3 tracks of equal length. Each gate has a metal2 track above and one below the row, joined at both ends, with GA joined on the left and GB on the right, so that both gates see the same track length and via count. X and Y are the lower left corner of the device. Its options are listed in the following table.
+
+| Option     | Default | Meaning                                                          |
+|------------|---------|------------------------------------------------------------------|
+| `-type`    | pfet    | `pfet` or `nfet`                                                 |
+| `-w`       | 1.0     | finger width in um, at least 0.50                                |
+| `-l`       | 0.18    | gate length in um, at least 0.15                                 |
+| `-fingers` | 4       | fingers of each device, a multiple of 4                          |
+| `-pattern` | abba    | `abba` (the cross-quad is not drawn yet)                         |
+| `-body`    | source  | `source` (PMOS well tied to S in li1) or `rail` (ring on metal1) |
+
+An nfet pair needs `-body rail`. The returned terminals are `ga` and `gb` (metal2, the upper gate tracks), `da`, `db` and `s` (metal3), `body` with `-body rail` (metal1, the right side of the ring), the generator's `instance` name and the `bbox`. A guard ring is drawn around the pair by the caller with `guard_ring_draw`.
 
 ### 6.6 cascode_mirror_draw
 
