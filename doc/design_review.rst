@@ -5,7 +5,7 @@ Design Review of the RCDD Feedback DAC
 1. Findings
 ===========
 
-The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and R13 to R18 from the review that followed the first sign-off runs of rc_core. P1 to P3 were found while the project built rc_core and the sizing script, and P4 while it built rc_core again for revision 3. Q1 to Q9 are defects of the first work on main, found in the review of that work, and Q10 was found by running ``make`` on a clean clone while they were mended. Each is covered by a test; Q4 says where the test passes on the code as it first landed.
+The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and R13 to R18 from the review that followed the first sign-off runs of rc_core. P1 to P3 were found while the project built rc_core and the sizing script, P4 while it built rc_core again for revision 3, and P5 to P7 while it built the primitives of the library. Q1 to Q9 are defects of the first work on main, found in the review of that work, and Q10 was found by running ``make`` on a clean clone while they were mended. Each is covered by a test; Q4 says where the test passes on the code as it first landed.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - One ZCD stage integrates the slow ramp, so its end delay exceeds its step delay by 0.57 to 0.70 ns at ss.
      - high
      - A cascade of low-gain stages, with zcd rows for ramp delay, skew and current.
-     - Not covered yet, zcd is not built.
+     - Primitive part: the tails come from the cascode mirror prim_cm_tail (PMOS, 10 uA in, 50 uA out), whose rows cm_tail_ratio_error and cm_tail_rout in ``signoff run signoff/primitives.toml`` of 2026-12-22 give -0.108 % and 4.54 Mohm at ss with the output 0.5 V below VDD (primitives report, section 2.2), and ``tests/mirror.test`` mirror-rout-hand checks the output resistance against g_m r_o r_o. The zcd rows are not covered yet, zcd is not built.
    * - R5
      - The plan's corner factors left out the MiM dw term and the sheet-dependent tc1, so beta at ss had no margin.
      - high
@@ -90,7 +90,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - An RC-loaded delay cell spreads by 2.05 from ff to ss, more than R_d C_d, so T_d of 4.0 ns gives beta near 0.88 at ss.
      - high
      - The sizing script simulates a delay cell (inverter, one R_d unit, one C_d unit, detecting inverter) at every condition and derives T_d from its spread and from the lengthening at ss.
-     - ``tests/sizing.test`` 6.7 (spread 2.05 and T_d 4.0 ns give beta 0.8935 at ss, reported as a miss), 2.6, 6.1 to 6.3. ``make sizing`` of 2026-12-22 gives a spread of 2.059 and 2.20 % of lengthening at ss. The delay cell primitive and the pulse_end_beta row are not built yet.
+     - ``tests/sizing.test`` 6.7 (spread 2.05 and T_d 4.0 ns give beta 0.8935 at ss, reported as a miss), 2.6, 6.1 to 6.3. ``make sizing`` of 2026-12-22 gives a spread of 2.059 and 2.20 % of lengthening at ss. The drawn delay cell prim_dly_rd spreads by 2.0123 from ff to ss in ``signoff run signoff/primitives.toml`` of 2026-12-22, under the goal dly_rd_spread of 2.0593 that holds it to the sizing script's spread (primitives report, section 2.3, and P5). The pulse_end_beta row is not built yet.
    * - R16
      - C_z was tuned on the time from the S2 release to the fall of z, while the ZCD sees the width of z above VREF2, which is shorter by the lag of z behind S3 at its rise.
      - high
@@ -110,12 +110,12 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - The ZCD input offset is missing from the charge budget. The PMOS pair of the sizing file, 4 um by 0.18 um (0.72 um2 of gate, near the most that the 10 fF limit on node z leaves), has an offset sigma of 10.53 mV at tt over 40 mismatch samples, so at the crossing slope of 27.73 mV/ns 3 sigma moved the pulse end by 1139 ps, 22.8 % of the 5 ns T_d of revision 2. Both signs share the ZCD pulse, so polarity_mismatch cannot see it.
      - high
      - The offset is a budget term. The ZCD must cancel its offset in phase I, because a pair large enough to meet 5 % alone breaks the C_z limit. A project row for charge error over 40 mismatch samples at each corner, mean and 3 sigma within 5 %, comes with zcd.
-     - ``tclsh benches/studies/run_studies.tcl`` of 2026-12-22 at revision 3: mean 0.06 mV, sigma 10.53 mV, 3 sigma shift 934 ps at the 33.80 mV/ns that the sizing script now gives with C_z, 26.0 % of the 3.595 ns T_d. A hand figure from the kit's Pelgrom coefficient, sqrt(2) times 5.856 mV um over sqrt(W L), gives 9.76 mV (run over hand 1.08). The row is listed as ``unbuilt:row:zcd_offset_charge`` and zcd as ``unbuilt:zcd``.
+     - ``tclsh benches/studies/run_studies.tcl`` of 2026-12-22 at revision 3: mean 0.06 mV, sigma 10.53 mV, 3 sigma shift 934 ps at the 33.80 mV/ns that the sizing script now gives with C_z, 26.0 % of the 3.595 ns T_d. A hand figure from the kit's Pelgrom coefficient, sqrt(2) times 5.856 mV um over sqrt(W L), gives 9.76 mV (run over hand 1.08). The drawn pair prim_cc_zcd gives 9.34 mV over 300 samples of its extracted netlist at tt (``signoff sim signoff/primitives.toml prim_pair --corner tt --samples 300``), 0.96 of the hand figure. The row is listed as ``unbuilt:row:zcd_offset_charge`` and zcd as ``unbuilt:zcd``.
    * - N2
      - The quantizer input common mode has no value in volts. An NMOS StrongARM pair at the integrator common mode of 0.5 V carries 70 nA at tt and 131 nA at ss, 85 C for 2 um of width with its source at 0 V, far below threshold.
      - high
      - The quantizer input common mode is VCM = 0.5 V with each input between 0.3 V and 0.7 V, so the input pair is PMOS, and the offset, decision, tau and kickback benches run at both ends of the range.
-     - ``tclsh benches/studies/run_studies.tcl`` of 2026-12-22 (NMOS threshold 0.740 V at tt, 0.719 V at ss, 85 C and 0.820 V at ss, -40 C; currents at 0.5 V as in the failing case). The benches are listed as ``unbuilt:row:quantizer_input_cm``.
+     - ``tclsh benches/studies/run_studies.tcl`` of 2026-12-22 (NMOS threshold 0.740 V at tt, 0.719 V at ss, 85 C and 0.820 V at ss, -40 C; currents at 0.5 V as in the failing case). Pair part: the quantizer pair prim_cc_quant is PMOS with its n-well on the source, and its rows in ``signoff run signoff/primitives.toml`` of 2026-12-22 hold the offset within +-10 mV as mean and 3 sigma of 40 samples with input A at 0.3 V, 0.5 V and 0.7 V at tt, ss and ff (7.37 mV at worst, primitives report, section 2.1). The quantizer benches are listed as ``unbuilt:row:quantizer_input_cm``.
    * - P1
      - S1 must settle 1 pF to 10 time constants in about 1.7 ns, so it is about 16 um wide, and its channel and overlap charge on C_d alone would shift T_d by several percent against a 1 % budget.
      - high
@@ -136,6 +136,21 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - medium
      - None yet, the cause has not been found. C_z is trimmed on the extracted figure, so without that load the width would move by about -0.7 %, still inside the rc row.
      - rc_core report, section 2. Not covered by a test.
+   * - P5
+     - The drawn delay cell prim_dly_rd is 10.8 % slower than the sizing script's schematic cell at tt, 9.7 % at ss and 12.2 % at ff, from about 5.5 fF of wiring on OUT and 5.3 fF of wiring and drain junction on the inverter output. Six drawn stages give about 1.64 ns at ff, so alpha at ff is about 0.174 and beta at ss about 0.862, past the beta row.
+     - high
+     - The clock generator is trimmed on the drawn delay, not on the sizing script's figure. The drawn spread is lower (2.0123 against 2.0593), so a chain trimmed to 1.5 ns at ff keeps beta at ss near 0.833.
+     - The rows dly_rd_slow and dly_rd_fast and the goal dly_rd_spread of ``signoff/primitives.toml``, and ``tests/delay_cell.test`` (drawn against sizing at every corner). The clkgen trim is not covered yet, clkgen is not built.
+   * - P6
+     - The extracted ZCD pair prim_cc_zcd keeps a systematic offset of -0.18 mV at every corner without mismatch, although its drawing is mirror-symmetric. Magic's resistance extraction gives the source stripe of the first A finger 237 ohm against 147 ohm for its mirror image.
+     - low
+     - None yet, the cause has not been found. A plain ABBA row without inner dummies gave -1.02 mV and was redrawn with a dummy between every unit. The ZCD stores its offset in phase I, so the residue is cancelled with the random part.
+     - The row pair_zcd_offset_mean of ``signoff/primitives.toml`` (within +-5 mV over 40 samples). The -0.18 mV itself comes from ``signoff sim signoff/primitives.toml prim_pair --samples 0`` and is not covered by a test.
+   * - P7
+     - No fixed cascode bias keeps the tail mirror in saturation at both ss and ff, because the cascode threshold rises by about 0.15 V from 85 C to -40 C. VDD - 1.2 V saturates the tail at ss and leaves the ff mirror device at 25 mV across.
+     - medium
+     - The mirror bench holds the cascode gate 0.25 V from the input node, which stands in for a bias that tracks the threshold. The ZCD must supply such a bias.
+     - The cm_tail rows of ``signoff/primitives.toml`` with that bias. The bias generator is not covered yet, zcd is not built.
    * - Q1
      - README section 5 was the literal text CI_TIME_TABLE while R10 said that both CI times were recorded.
      - medium

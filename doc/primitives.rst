@@ -1,0 +1,202 @@
+===========================
+Layout Primitives of sky130
+===========================
+
+1. Library
+==========
+
+The library holds seven primitives, each a Tcl procedure in ``lib/`` that draws into the edit cell of Magic. Every primitive is signed off by ``signoff run signoff/primitives.toml`` at two parameter points, the one that the design uses and one other, for DRC, LVS and extraction. The cells are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Primitive
+     - Design point
+     - Second point
+   * - resistor array
+     - prim_res_rd (R_d, one unit)
+     - prim_res_rf (four units in series)
+   * - MiM array
+     - prim_mim_cd (C_d), prim_mim_cz (C_z)
+     - prim_mim_alt (two plates of three units)
+   * - switch
+     - prim_sw_s2, prim_sw_s1, prim_sw_s1d (NMOS)
+     - prim_sw_tg (NMOS and PMOS)
+   * - common-centroid pair
+     - prim_cc_zcd (ZCD input pair, PMOS, 4 fingers of 1 um by 0.18 um a device)
+     - prim_cc_quant (quantizer pair, PMOS, 8 fingers of 3 um by 0.5 um a device)
+   * - cascode mirror
+     - prim_cm_tail (ZCD tail, PMOS, 10 uA in, 50 uA out)
+     - prim_cm_sink (IBIAS sink, NMOS, 10 uA in, 20 uA out)
+   * - inverter delay cell
+     - prim_dly_rd (the sizing script's cell, one R_d and one C_d unit)
+     - prim_dly_alt (two R_d units in series, two C_d units)
+   * - guard ring
+     - prim_gr_p (p+ ring to VSS around an NMOS switch)
+     - prim_gr_n (n+ ring to VDD in a filled n-well around a PMOS switch)
+
+Both pairs and both guard ring cells carry a ring list in ``layout/rings/``, and ``make rings`` checks each with ``tools/guardring_check``.
+
+2. Characterisation
+===================
+
+Every figure of this section comes from ``signoff run signoff/primitives.toml`` of 2026-12-22 on the extracted cells, at the three corners of the locked limits file (tt at 1.80 V and 27 C, ss at 1.62 V and 85 C with high passives, ff at 1.98 V and -40 C with low passives). That run ended in SIGNOFF PASS.
+
+2.1 Input pairs
+---------------
+
+The offset bench ``benches/prim_pair.sp`` feeds each pair from an ideal tail, holds both drains at 0.4 V and moves input B with a high-gain loop until the drain currents are equal, so the offset is V(B) - V(A). The ZCD pair runs at 25 uA a side with A at VREF2 (0.2 V), and the quantizer pair at 50 uA a side with A at 0.5 V, 0.3 V and 0.7 V. The rows take 40 mismatch samples at each corner, and the 3 sigma row bounds the mean plus and minus 3 sigma. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - ZCD pair, mean offset (mV)
+     - 0.885
+     - 0.899
+     - 0.871
+     - +-5
+   * - ZCD pair, mean - 3 sigma to mean + 3 sigma (mV)
+     - -22.01 to 23.78
+     - -22.34 to 24.14
+     - -21.69 to 23.43
+     - +-35
+   * - quantizer pair at 0.5 V, mean offset (mV)
+     - 0.211
+     - 0.212
+     - 0.210
+     - +-1.5
+   * - quantizer pair at 0.5 V, mean - 3 sigma to mean + 3 sigma (mV)
+     - -6.91 to 7.33
+     - -6.95 to 7.37
+     - -6.86 to 7.27
+     - +-10
+
+The quantizer rows at 0.3 V and 0.7 V agree with the row at 0.5 V within 0.01 mV, because the pair's n-well is tied to its source. The sign-off tool draws the same 40 samples at every corner, so the corners differ only by the device models. The 40 samples give a sigma of 7.6 mV for the ZCD pair, while 300 samples at tt (``signoff sim signoff/primitives.toml prim_pair --corner tt --samples 300``) give 9.34 mV, which is why the ZCD bound is wider than three times the 40-sample figure. Without mismatch (``--samples 0``) the extracted ZCD pair has a systematic offset of -0.18 mV and the quantizer pair -0.03 mV at every corner.
+
+2.2 Cascode mirrors
+-------------------
+
+The mirror bench ``benches/prim_mirror.sp`` feeds the reference from an ideal current source and holds the output at its design voltage, 0.5 V below VDD for the tail and 0.5 V for the sink. The cascode gate is held 0.25 V from the input node by an ideal controlled source, which stands in for a bias that tracks the threshold. A fixed cascode bias that keeps the tail in saturation at ss leaves its mirror device in triode at ff. The output resistance is taken from a 10 mV step of the output. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - tail, ratio error (%)
+     - -0.078
+     - -0.108
+     - -0.056
+     - +-0.5
+   * - tail, output resistance (Mohm)
+     - 7.23
+     - 4.54
+     - 11.90
+     - at least 3
+   * - sink, ratio error (%)
+     - -0.150
+     - -0.225
+     - -0.104
+     - +-0.5
+   * - sink, output resistance (Mohm)
+     - 5.09
+     - 3.13
+     - 8.07
+     - at least 2
+
+The ratio rows hold the systematic error only. Random mismatch of the mirror is not simulated.
+
+2.3 Delay cells
+---------------
+
+The delay bench ``benches/prim_delay.sp`` drives each cell as the sizing script drives its own delay cell: an input-shaping inverter, the cell, a detecting inverter (0.42 um and 0.84 um) and a load inverter. The delay is the mean of the rise and fall delays from the input to the detector output at VDD/2. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - prim_dly_rd, delay (ps)
+     - 386.7
+     - 550.8
+     - 273.7
+     - at most 600, at least 195
+   * - sizing script's cell, delay (ps)
+     - 349.0
+     - 502.2
+     - 243.9
+     - none
+   * - prim_dly_alt, delay (ps)
+     - 1175.0
+     - 1620.6
+     - 845.9
+     - at most 2000
+
+The goal ``dly_rd_spread`` divides the slowest delay of prim_dly_rd by the fastest and must stay at or below the spread of 2.0593 that the sizing script takes for T_d. The drawn cell spreads by 2.0123, because its wiring capacitance does not follow the MiM corners. The drawn cell is 10.8 % slower than the sizing script's cell at tt, 9.7 % at ss and 12.2 % at ff. About 5.5 fF of wiring from OUT to VSS and about 5.3 fF of wiring and drain junction on the inverter output add to the one R_d unit and the one C_d unit. The clock generator must therefore be trimmed on the drawn delay and not on the sizing script's figure. ngspice applies no tc1 or tc2 to the res_xhigh_po body, so every delay here is taken with a resistor that is flat over temperature.
+
+3. Second Calculations
+======================
+
+Each kind of figure above is compared once with a hand calculation or a second simulation in the unit tests. The comparisons are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Comparison
+     - Result
+     - Test
+   * - pair offset sigma
+     - Pelgrom estimate, sqrt(2) times the kit's pfet coefficient over sqrt(W L), against 40 mismatch samples of the schematic
+     - 9.76 mV for the ZCD pair and 2.39 mV for the quantizer pair, accepted within 0.75 to 1.25 of the samples
+     - ``tests/pair.test`` pair-5.1, pair-5.2
+   * - mirror output resistance
+     - ((g_m + g_mb) r_oc r_om + r_oc + r_om) from the operating point of the tail schematic at tt, against the 10 mV step
+     - 6.975 Mohm by hand against 7.224 Mohm simulated (1.036), accepted within 0.8 to 1.25
+     - ``tests/mirror.test`` mirror-rout-hand
+   * - delay cell delay
+     - 0.69 R C of one R_d and one C_d unit from ngspice plus the inverter chain delay without R and C, against the sizing script's cell at tt
+     - 254.9 ps by hand against 349.0 ps simulated (1.369), accepted within 1.0 to 1.6, because the hand sum leaves out the driver resistance and the slow input of the detector
+     - ``tests/delay_cell.test``
+   * - drawn delay against the sizing script
+     - a copy of the extracted prim_dly_rd against the sizing script's cell at tt, ss and ff
+     - +5 % to +15 % accepted at every corner, with a spread at or below 2.0593
+     - ``tests/delay_cell.test``
+
+The second comparison of the delay cell reads a rounded copy of the extracted netlist in ``tests/cases/delay_wired.spice``, because no extraction is committed and the unit tests run before the sign-off. It goes stale when the layout changes, while the rows of section 2 gate the live figures.
+
+4. Guard Rings
+==============
+
+Extraction cannot see a guard ring, so ``tools/guardring_check`` checks it on the GDS. A group of devices passes when its gates lie inside a ring that is closed on tap, li1 and met1, whose layers are joined by licon and mcon, and whose net carries the label of the list. Tap rings are tried from the innermost out, so the own tap ring of a generator device, which has no met1, does not fail a group inside a whole guard ring. The planted faults of ``signoff/primitives.toml`` are caught in the sign-off run of 2026-12-22 as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted as
+     - Message
+   * - guard_ring_open
+     - a 2 um segment of the right side of the ring of prim_cc_zcd erased on every layer
+     - ``group pair: FAIL (p ring open on tap and met1)``
+   * - guard_ring_missing
+     - the ring of prim_cc_zcd and its VSS port left out
+     - ``group pair: FAIL (no p ring, no p tap around the gates)``
+
+The li1 layer is still closed under the open fault, because the generator's own tap ring of the pair carries li1 all round. The check encloses gates only, so a source or drain outside the ring is not caught, and a net that carries two labels passes for either.
+
+5. Open Points
+==============
+
+The 2 x 2 cross-quad pattern of the pair is not drawn. The extracted ZCD pair keeps a systematic offset of -0.18 mV that the drawing does not explain. Magic's resistance extraction gives the source stripe of the first A finger 237 ohm against 147 ohm for its mirror image at the far end, and the cause was not found. The cascode mirror needs a bias generator that tracks the threshold, which the ZCD will have to supply. The tail's 490 um2 is large against the ZCD area if three tails are drawn.
