@@ -11,21 +11,10 @@ proc cascode_mirror_device {instance kind w l nf x y} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $instance \
         w $w l $l nf $nf guard 1 viagl 100 viagr 100
-    cascode_mirror_shift $instance \
+    switch_shift $instance \
         [expr {$x - [lindex [dict get [switch_measure $instance] ring] 0]}] \
         [expr {$y - [lindex [dict get [switch_measure $instance] ring] 1]}]
     return [switch_measure $instance]
-}
-
-proc cascode_mirror_shift {instance dx dy} {
-    set step_x [expr {round($dx / [magic::i2u 1])}]
-    set step_y [expr {round($dy / [magic::i2u 1])}]
-    select cell $instance
-    if {$step_x > 0} { move e ${step_x}i }
-    if {$step_x < 0} { move w [expr {-$step_x}]i }
-    if {$step_y > 0} { move n ${step_y}i }
-    if {$step_y < 0} { move s [expr {-$step_y}]i }
-    select clear
 }
 
 # Unit kinds across the row, reference units in the middle
@@ -195,7 +184,7 @@ proc cascode_mirror_draw {name x y args} {
     }
     set shift [draw::snap [expr {($ring_x1 + $ring_x2 - $left) / 2.0}]]
     foreach item $instances {
-        cascode_mirror_shift [lindex $item 0] $shift 0
+        switch_shift [lindex $item 0] $shift 0
     }
 
     set cascode_y [dict get [switch_measure [lindex $instances 0 0]] centre_y]
@@ -373,15 +362,7 @@ proc cascode_mirror_draw {name x y args} {
         $rail [dict create layer metal1 box $body]]
 
     # extent
-    set extent_x1 {} ; set extent_y1 {} ; set extent_x2 {} ; set extent_y2 {}
-    foreach instance [concat ${name}_m [lmap item $instances {lindex $item 0}]] {
-        lassign [dict get [switch_measure $instance] bbox] device_x1 device_y1 device_x2 device_y2
-        if {$extent_x1 eq "" || $device_x1 < $extent_x1} { set extent_x1 $device_x1 }
-        if {$extent_y1 eq "" || $device_y1 < $extent_y1} { set extent_y1 $device_y1 }
-        if {$extent_x2 eq "" || $device_x2 > $extent_x2} { set extent_x2 $device_x2 }
-        if {$extent_y2 eq "" || $device_y2 > $extent_y2} { set extent_y2 $device_y2 }
-    }
-    dict set terminals bbox [draw::box $extent_x1 $extent_y1 $extent_x2 $extent_y2]
+    dict set terminals bbox [switch_extent [concat ${name}_m [lmap item $instances {lindex $item 0}]]]
     box values 0 0 0 0
     return $terminals
 }

@@ -154,14 +154,7 @@ proc cc_pair_draw {name x y args} {
     # device to its place
     set target_x [draw::snap [expr {$x - $extent_x1}]]
     set target_y [draw::snap [expr {$y - $extent_y1}]]
-    set step_x [expr {round(($target_x - $centre_x) / [magic::i2u 1])}]
-    set step_y [expr {round(($target_y - $centre_y) / [magic::i2u 1])}]
-    select cell $instance
-    if {$step_x > 0} { move e ${step_x}i }
-    if {$step_x < 0} { move w [expr {-$step_x}]i }
-    if {$step_y > 0} { move n ${step_y}i }
-    if {$step_y < 0} { move s [expr {-$step_y}]i }
-    select clear
+    switch_shift $instance [expr {$target_x - $centre_x}] [expr {$target_y - $centre_y}]
     set placed [switch_measure $instance]
     set cx [dict get $placed centre_x]
     set cy [dict get $placed centre_y]

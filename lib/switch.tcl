@@ -65,22 +65,40 @@ proc switch_device {instance kind w l nf x y align} {
     magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $instance \
         w $w l $l nf $nf guard 1 viagr 100
 
-    # shift in internal units
     set placed [switch_measure $instance]
     set bbox [dict get $placed bbox]
-    set step_x [expr {round(($x - [lindex $bbox 0]) / [magic::i2u 1])}]
     if {$align eq "centre"} {
-        set step_y [expr {round(($y - [dict get $placed centre_y]) / [magic::i2u 1])}]
+        set shift_y [expr {$y - [dict get $placed centre_y]}]
     } else {
-        set step_y [expr {round(($y - [lindex $bbox 1]) / [magic::i2u 1])}]
+        set shift_y [expr {$y - [lindex $bbox 1]}]
     }
+    switch_shift $instance [expr {$x - [lindex $bbox 0]}] $shift_y
+    return [switch_measure $instance]
+}
+
+# Moves an instance by dx and dy in um, rounded to internal units
+proc switch_shift {instance dx dy} {
+    set step_x [expr {round($dx / [magic::i2u 1])}]
+    set step_y [expr {round($dy / [magic::i2u 1])}]
     select cell $instance
     if {$step_x > 0} { move e ${step_x}i }
     if {$step_x < 0} { move w [expr {-$step_x}]i }
     if {$step_y > 0} { move n ${step_y}i }
     if {$step_y < 0} { move s [expr {-$step_y}]i }
     select clear
-    return [switch_measure $instance]
+}
+
+# bounding box of the given instances
+proc switch_extent {instances} {
+    set extent_x1 {} ; set extent_y1 {} ; set extent_x2 {} ; set extent_y2 {}
+    foreach instance $instances {
+        lassign [dict get [switch_measure $instance] bbox] device_x1 device_y1 device_x2 device_y2
+        if {$extent_x1 eq "" || $device_x1 < $extent_x1} { set extent_x1 $device_x1 }
+        if {$extent_y1 eq "" || $device_y1 < $extent_y1} { set extent_y1 $device_y1 }
+        if {$extent_x2 eq "" || $device_x2 > $extent_x2} { set extent_x2 $device_x2 }
+        if {$extent_y2 eq "" || $device_y2 > $extent_y2} { set extent_y2 $device_y2 }
+    }
+    return [draw::box $extent_x1 $extent_y1 $extent_x2 $extent_y2]
 }
 
 # ------------------------------------------------------------------
@@ -146,6 +164,7 @@ proc switch_draw {name x y args} {
         set device [switch_device ${name}_$suffix $kind \
             [dict get $spec w] [dict get $spec l] [dict get $spec nf] $left $y $align]
         dict set device kind $kind
+        dict set device instance ${name}_$suffix
         dict set device spec $spec
         lappend placed $device
         set left [expr {[lindex [dict get $device bbox] 2] + $gap}]
@@ -249,16 +268,7 @@ proc switch_draw {name x y args} {
         dict set result $terminal [dict create layer metal2 box $bar]
     }
 
-    # extent
-    set extent_x1 {} ; set extent_y1 {} ; set extent_x2 {} ; set extent_y2 {}
-    foreach device $placed {
-        lassign [dict get $device bbox] device_x1 device_y1 device_x2 device_y2
-        if {$extent_x1 eq "" || $device_x1 < $extent_x1} { set extent_x1 $device_x1 }
-        if {$extent_y1 eq "" || $device_y1 < $extent_y1} { set extent_y1 $device_y1 }
-        if {$extent_x2 eq "" || $device_x2 > $extent_x2} { set extent_x2 $device_x2 }
-        if {$extent_y2 eq "" || $device_y2 > $extent_y2} { set extent_y2 $device_y2 }
-    }
-    dict set result bbox [draw::box $extent_x1 $extent_y1 $extent_x2 $extent_y2]
+    dict set result bbox [switch_extent [lmap device $placed {dict get $device instance}]]
     box values 0 0 0 0
     return $result
 }
