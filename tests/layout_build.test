@@ -91,4 +91,58 @@ test layout-build-error {a failing script fails make and leaves no GDS} -constra
     file delete -force $scratch
 } -result {1 0 1 1}
 
+# ------------------------------------------------------------------
+# ring rule
+# ------------------------------------------------------------------
+
+# The layouts are taken as built (-o layouts), so only the rule itself runs
+proc make_rings {folder} {
+    set status [catch {exec make -C $folder -o layouts rings 2>@1} output]
+    return [list $status $output]
+}
+
+proc copy_tools {folder} {
+    global root
+    file copy [file join $root tools] [file join $folder tools]
+}
+
+test rings-no-list {the ring rule fails when no cell has a ring list} -constraints magic -setup {
+    copy_project $scratch
+    copy_tools $scratch
+    file delete -force [file join $scratch layout rings]
+} -body {
+    lassign [make_rings $scratch] status output
+    list $status [regexp {rings: no ring list in layout/rings} $output]
+} -result {1 1}
+
+test rings-missing-gds {a ring list whose cell has no GDS fails the rule} -constraints magic -setup {
+    copy_project $scratch
+    copy_tools $scratch
+} -body {
+    lassign [make_rings $scratch] status output
+    list $status [regexp {GDS build/gds/prim_cc_quant.gds does not exist} $output]
+} -result {1 1}
+
+test rings-one-failing {one failing cell fails the rule while the others are still checked} -constraints magic -setup {
+    copy_project $scratch
+    copy_tools $scratch
+    if {[lindex [make_gds $scratch prim_gr_p] 0] != 0 || [lindex [make_gds $scratch prim_gr_n] 0] != 0} {
+        error "the ring cells did not build"
+    }
+    foreach list [glob [file join $scratch layout rings *.rings]] {
+        if {[file rootname [file tail $list]] ni {prim_gr_p prim_gr_n}} {
+            file delete $list
+        }
+    }
+    set channel [open [file join $scratch layout rings prim_gr_n.rings] w]
+    puts $channel "switch  n  VSS  gr_p"
+    close $channel
+} -body {
+    lassign [make_rings $scratch] status output
+    list $status [regexp {group switch: FAIL \(n ring on net VDD, not VSS\)} $output] \
+        [regexp {rings: prim_gr_p\ngroup switch: pass} $output]
+} -cleanup {
+    file delete -force $scratch
+} -result {1 1 1}
+
 cleanupTests
