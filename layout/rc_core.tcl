@@ -6,19 +6,6 @@ source [file join [pwd] layout common.tcl]
 
 layout_begin rc_core
 
-proc box_centre_x {box} {
-    return [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
-}
-
-# square via with both metals
-proc square_via {type lower upper x y} {
-    set half [expr {[draw::rule $type.square_size] / 2.0}]
-    set pad  [expr {$half + [draw::rule $type.square_margin]}]
-    draw::paint $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    draw::paint $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    draw::paint $type  [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 set length     [dict get $sizing_params switch_l_um]
 set via1       [draw::rule via1.size]
 set metal2_end [draw::rule via1.met2_enclosure_end]
@@ -132,7 +119,7 @@ draw::paint metal2 {*}$x_band
 # top head of R_d
 set link_y1 [expr {$centre - $half_link}]
 set link_y2 [expr {$centre + $half_link}]
-set head_x [box_centre_x $rd_x_end]
+set head_x [draw::centre_x $rd_x_end]
 set head_y1 [expr {[lindex $rd_x_end 1] + $head_inset}]
 set head_y2 [expr {[lindex $rd_x_end 3] - $head_inset}]
 draw::paint metal2 [expr {$head_x - $half_link}] $link_y1 [lindex $s1d_plate 0] $link_y2
@@ -141,17 +128,17 @@ draw::paint metal2 [expr {$head_x - $half_link}] [expr {min($link_y1, $head_y1)}
 draw::via1_column $head_x $head_y1 $head_y2
 
 # C_d top plate drop
-set exit_x [box_centre_x $cd_exit]
+set exit_x [draw::centre_x $cd_exit]
 set stack_y [expr {$cd_y1 - 1.0}]
 set stack_pad [expr {[draw::rule via3.square_size] / 2.0 + [draw::rule via3.square_margin]}]
 draw::paint metal4 [lindex $cd_exit 0] [expr {$stack_y - 0.3}] [lindex $cd_exit 2] [lindex $cd_exit 3]
-square_via via3 metal3 metal4 $exit_x $stack_y
-set plate_x [box_centre_x $s1d_plate]
+draw::square_via via3 metal3 metal4 $exit_x $stack_y
+set plate_x [draw::centre_x $s1d_plate]
 draw::paint metal3 [expr {$exit_x - $half_wire}] $centre [expr {$exit_x + $half_wire}] \
     [expr {$stack_y + $stack_pad}]
 draw::paint metal3 [expr {min($exit_x, $plate_x) - $half_wire}] [expr {$centre - $half_wire}] \
     [expr {max($exit_x, $plate_x) + $half_wire}] [expr {$centre + $half_wire}]
-square_via via2 metal2 metal3 $plate_x $centre
+draw::square_via via2 metal2 metal3 $plate_x $centre
 
 # ------------------------------------------------------------------
 # nodes Z and Y
@@ -163,12 +150,12 @@ set z_band [draw::box [lindex $bank(s3.b) 0] \
 draw::paint metal2 {*}$z_band
 
 # Y under the bank to R_d
-set y_stub_x [box_centre_x $bank(s2.b)]
+set y_stub_x [draw::centre_x $bank(s2.b)]
 set y_run1 [expr {[lindex $rd_y_end 1] + $head_inset}]
 set y_run2 [expr {$y_run1 + 0.5}]
 draw::paint metal2 [expr {$y_stub_x - $half_wire}] $y_run1 [expr {$y_stub_x + $half_wire}] \
     [lindex $bank(s2.b) 3]
-set y_head [box_centre_x $rd_y_end]
+set y_head [draw::centre_x $rd_y_end]
 draw::paint metal2 [expr {$y_head - $via1 / 2.0 - $metal2_end}] $y_run1 \
     [expr {$y_stub_x + $half_wire}] $y_run2
 draw::via1_column $y_head $y_run1 $y_run2
@@ -180,7 +167,7 @@ draw::via1_column $y_head $y_run1 $y_run2
 # grounded rows of S4 and S2
 foreach {name terminal} {s4 a s2 a} {
     set strap $bank($name.$terminal)
-    set tap_x [box_centre_x $bank($name.vss)]
+    set tap_x [draw::centre_x $bank($name.vss)]
     draw::paint metal2 [lindex $strap 0] [lindex $strap 1] \
         [expr {$tap_x + $via1 / 2.0 + $metal2_end}] [lindex $strap 3]
     draw::via1_column $tap_x [lindex $strap 1] [lindex $strap 3]
@@ -200,7 +187,7 @@ set tie_x [expr {$bank_x2 + 0.9}]
 set tie_y [expr {([lindex $rail 1] + [lindex $rail 3]) / 2.0}]
 draw::paint metal3 [expr {$tie_x - $half_wire}] $tie_y [expr {$tie_x + $half_wire}] \
     [expr {[lindex $cd_frame 1] + 0.5}]
-square_via via2 metal2 metal3 $tie_x $tie_y
+draw::square_via via2 metal2 metal3 $tie_x $tie_y
 draw::via1_column $tie_x [expr {$tie_y - $via1 / 2.0}] [expr {$tie_y + $via1 / 2.0}]
 
 # ------------------------------------------------------------------
@@ -219,8 +206,8 @@ set cz_options [list \
 set cz_plan [mim_array::preview 0 0 {*}$cz_options]
 set cz_plan_exit [dict get $cz_plan tops top box]
 lassign [dict get $cz_plan bbox] - - - cz_height
-set z_x [box_centre_x $z_band]
-set cz_x [draw::snap [expr {$z_x - [box_centre_x $cz_plan_exit]}]]
+set z_x [draw::centre_x $z_band]
+set cz_x [draw::snap [expr {$z_x - [draw::centre_x $cz_plan_exit]}]]
 set cz_top [expr {min([lindex $rd_bbox 1], [lindex $rail 1]) - 2.0}]
 set cz_y [draw::snap [expr {$cz_top - $cz_height}]]
 set cz [mim_array $cz_x $cz_y {*}$cz_options]
@@ -230,16 +217,16 @@ set cz_frame [lindex [dict get $cz frame] 1]
 # top plate up to the Z band
 set cz_stack_y [expr {[lindex $cz_exit 3] + 1.0}]
 draw::paint metal4 [lindex $cz_exit 0] [lindex $cz_exit 1] [lindex $cz_exit 2] [expr {$cz_stack_y + 0.3}]
-square_via via3 metal3 metal4 $z_x $cz_stack_y
+draw::square_via via3 metal3 metal4 $z_x $cz_stack_y
 set z_y [expr {([lindex $z_band 1] + [lindex $z_band 3]) / 2.0}]
 draw::paint metal3 [expr {$z_x - $half_wire}] $cz_stack_y [expr {$z_x + $half_wire}] $z_y
-square_via via2 metal2 metal3 $z_x $z_y
+draw::square_via via2 metal2 metal3 $z_x $z_y
 
 # bottom plate to the rail under S1
-set cz_tie_x [box_centre_x $bank(s1.bbox)]
+set cz_tie_x [draw::centre_x $bank(s1.bbox)]
 draw::paint metal3 [expr {$cz_tie_x - $half_wire}] [expr {[lindex $cz_frame 3] - 0.5}] \
     [expr {$cz_tie_x + $half_wire}] $tie_y
-square_via via2 metal2 metal3 $cz_tie_x $tie_y
+draw::square_via via2 metal2 metal3 $cz_tie_x $tie_y
 draw::via1_column $cz_tie_x [expr {$tie_y - $via1 / 2.0}] [expr {$tie_y + $via1 / 2.0}]
 
 # ------------------------------------------------------------------
@@ -260,7 +247,7 @@ set track_inset [expr {($track_height - $via1) / 2.0}]
 foreach {name net} {s1d CLK1B s1 CLK1 s3 CLK2 s4 CLK1 s2 CLK2} {
     set bar $bank($name.gate_n)
     set track [dict get $tracks $net]
-    set gate_x [box_centre_x $bar]
+    set gate_x [draw::centre_x $bar]
     draw::paint metal1 [expr {$gate_x - $via1 / 2.0}] [lindex $bar 1] \
         [expr {$gate_x + $via1 / 2.0}] [lindex $track 3]
     draw::via1_column $gate_x [expr {[lindex $track 1] + $track_inset}] \

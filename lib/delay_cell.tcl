@@ -40,31 +40,14 @@ proc delay_cell::defaults {} {
     return $defaults
 }
 
-proc delay_cell::centre_x {box} {
-    return [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
-}
-
-proc delay_cell::centre_y {box} {
-    return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
-}
-
-# square via with both metals
-proc delay_cell::square_via {type lower upper x y} {
-    set half [expr {[draw::rule $type.square_size] / 2.0}]
-    set pad  [expr {$half + [draw::rule $type.square_margin]}]
-    draw::paint $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    draw::paint $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    draw::paint $type  [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # The gate bars are narrower than a via1 pad, so the pad lies along the
 # bar and grows its metal1 across it by the via overhang only.
 proc delay_cell::gate_via {bar} {
     set half     [expr {[draw::rule via1.size] / 2.0}]
     set metal1   [draw::rule via1.met1_enclosure_end]
     set metal2   [draw::rule via1.met2_enclosure_end]
-    set x [centre_x $bar]
-    set y [centre_y $bar]
+    set x [draw::centre_x $bar]
+    set y [draw::centre_y $bar]
     draw::paint metal1 [expr {$x - $half - $metal1}] [expr {$y - $half}] \
         [expr {$x + $half + $metal1}] [expr {$y + $half}]
     draw::paint metal2 [expr {$x - $half}] [expr {$y - $half - $metal2}] \
@@ -77,7 +60,7 @@ proc delay_cell::gate_via {bar} {
 proc delay_cell::strap_to_strip {strap strip} {
     set via [draw::rule via1.size]
     set end [draw::rule via1.met2_enclosure_end]
-    set x [centre_x $strip]
+    set x [draw::centre_x $strip]
     lassign $strap x1 y1 x2 y2
     draw::paint metal2 [expr {min($x1, $x - $via / 2.0 - $end)}] $y1 \
         [expr {max($x2, $x + $via / 2.0 + $end)}] $y2
@@ -109,7 +92,7 @@ proc delay_cell_draw {name x y args} {
 
     # inverter
     set pmos [switch_draw $name $x $y -pmos [list w $wp l $l nf 1]]
-    set centre [delay_cell::centre_y [dict get $pmos vdd box]]
+    set centre [draw::centre_y [dict get $pmos vdd box]]
     set nmos_x [lindex [dict get $pmos bbox] 2]
     set nmos [switch_draw $name $nmos_x $centre -nmos [list w $wn l $l nf 1] -align centre]
 
@@ -134,14 +117,14 @@ proc delay_cell_draw {name x y args} {
     lassign [dict get $pmos a box] drain_x1 row_y1 - row_y2
     set drain_row [list $drain_x1 $row_y1 - [expr {min($row_y2, [lindex [dict get $nmos a box] 3])}]]
     set r_x [draw::snap [expr {[lindex [dict get $nmos bbox] 2] + $rail_gap}]]
-    set r_y [draw::snap [expr {[delay_cell::centre_y $drain_row] - [delay_cell::centre_y [dict get $r_plan r0]]}]]
+    set r_y [draw::snap [expr {[draw::centre_y $drain_row] - [draw::centre_y [dict get $r_plan r0]]}]]
     set resistor [resistor_array $r_x $r_y -w $r_w -l $r_l -units $r_units -dummies 1 \
         -connect series -name ${name}_r]
     set head_in [dict get $resistor r0 box]
     set head_out [dict get $resistor r1 box]
 
     # drain row from the PMOS across the NMOS to the first head
-    set head_x [delay_cell::centre_x $head_in]
+    set head_x [draw::centre_x $head_in]
     draw::paint metal2 $drain_x1 [lindex $drain_row 1] \
         [expr {$head_x + $via1 / 2.0 + $metal2_end}] [lindex $drain_row 3]
     draw::via1_column $head_x [lindex $drain_row 1] [lindex $drain_row 3]
@@ -160,8 +143,8 @@ proc delay_cell_draw {name x y args} {
     # MiM load above, its exit over the last head
     set c_options [list -w $c_w -l $c_l -rows 1 -cols $c_units -name ${name}_c]
     set c_plan [mim_array::preview 0 0 {*}$c_options]
-    set out_x [delay_cell::centre_x $head_out]
-    set c_exit_x [delay_cell::centre_x [dict get $c_plan tops top box]]
+    set out_x [draw::centre_x $head_out]
+    set c_exit_x [draw::centre_x [dict get $c_plan tops top box]]
     set below [expr {max([lindex [dict get $resistor bbox] 3], [lindex [dict get $pmos bbox] 3],
         [lindex [dict get $nmos bbox] 3])}]
     set c_x [draw::snap [expr {$out_x - $c_exit_x}]]
@@ -170,7 +153,7 @@ proc delay_cell_draw {name x y args} {
     set c_exit [dict get $load tops top box]
     set c_frame [lindex [dict get $load frame] 0]
     set ring_right [dict get $resistor substrate_right box]
-    set ring_right_x [delay_cell::centre_x $ring_right]
+    set ring_right_x [draw::centre_x $ring_right]
     lassign [dict get $load bbox] c_x1 c_y1 c_x2 c_y2
     if {$ring_right_x < $c_x1 + 1.0 || $ring_right_x > $c_x2 - 1.0} {
         error "delay_cell_draw: the MiM frame does not cover the resistor ring"
@@ -178,13 +161,13 @@ proc delay_cell_draw {name x y args} {
 
     # top plate down to the last head
     set stack_y [expr {$c_y1 - 1.0}]
-    set exit_x [delay_cell::centre_x $c_exit]
+    set exit_x [draw::centre_x $c_exit]
     draw::paint metal4 [lindex $c_exit 0] [expr {$stack_y - 0.3}] [lindex $c_exit 2] [lindex $c_exit 3]
-    delay_cell::square_via via3 metal3 metal4 $exit_x $stack_y
-    set out_y [delay_cell::centre_y $head_out]
+    draw::square_via via3 metal3 metal4 $exit_x $stack_y
+    set out_y [draw::centre_y $head_out]
     set out_wire [draw::box [expr {$out_x - $half_wire}] $out_y [expr {$out_x + $half_wire}] $stack_y]
     draw::paint metal3 {*}$out_wire
-    delay_cell::square_via via2 metal2 metal3 $out_x $out_y
+    draw::square_via via2 metal2 metal3 $out_x $out_y
     set head_y1 [expr {[lindex $head_out 1] + $head_inset}]
     set head_y2 [expr {[lindex $head_out 3] - $head_inset}]
     draw::paint metal2 [expr {$out_x - $via1 / 2.0}] [expr {$head_y1 - $metal2_end}] \
@@ -195,7 +178,7 @@ proc delay_cell_draw {name x y args} {
     set tie_y [expr {[lindex $ring_right 3] - 0.5}]
     draw::paint metal3 [expr {$ring_right_x - $half_wire}] $tie_y \
         [expr {$ring_right_x + $half_wire}] [expr {[lindex $c_frame 1] + 0.5}]
-    delay_cell::square_via via2 metal2 metal3 $ring_right_x $tie_y
+    draw::square_via via2 metal2 metal3 $ring_right_x $tie_y
     draw::via1_column $ring_right_x [expr {$tie_y - $via1 / 2.0}] [expr {$tie_y + $via1 / 2.0}]
 
     # terminals and extent

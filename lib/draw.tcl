@@ -75,6 +75,23 @@ proc draw::via1_column {x y1 y2} {
     paint via1   [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
+# square via with both metals, centred on x y
+proc draw::square_via {type lower upper x y} {
+    set half [expr {[rule $type.square_size] / 2.0}]
+    set pad  [expr {$half + [rule $type.square_margin]}]
+    paint $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    paint $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    paint $type  [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc draw::centre_x {box} {
+    return [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
+}
+
+proc draw::centre_y {box} {
+    return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
+}
+
 proc draw::label {terminal text} {
     set coords {}
     foreach value [dict get $terminal box] {

@@ -9,6 +9,7 @@ set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set bench [file join $root benches prim_delay.sp]
 source [file join $root benches rc.tcl]
+source [file join $root tests kit_header.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] delay_cell_test_[pid]]
 file mkdir $scratch
@@ -28,44 +29,6 @@ proc require_ngspice {} {
     }
 }
 
-#   corner  fet  res      cap      rescap                    temp  vdd
-set corners {
-    tt      tt   nom      nom      res_typical__cap_typical  27    1.80
-    ss      ss   high     high     res_high__cap_high        85    1.62
-    ff      ff   low      low      res_low__cap_low          -40   1.98
-}
-
-# header in the form the sign-off writes
-proc write_header {path corner} {
-    global pdk corners
-    set models $pdk/sky130A/libs.tech/combined
-    foreach {name fet res cap rescap temp vdd} $corners {
-        if {$name ne $corner} { continue }
-        set channel [open $path w]
-        puts $channel "* $corner for delay_cell.test"
-        foreach key {MC_MM_SWITCH MC_PR_SWITCH} {
-            puts $channel ".param $key=0"
-        }
-        foreach key {corner_factor process_mc_factor mismatch_factor} {
-            puts $channel ".param $key=1"
-        }
-        foreach file [list parameters_fet_$fet parameters_res_$res parameters_cap_$cap models_global \
-                models_fet models_bjt models_diodes models_resistors models_capacitors] {
-            puts $channel ".include $models/continuous/$file.spice"
-        }
-        foreach file [list corners/$fet.spice corners/$fet/specialized_cells.spice \
-                rescap/$rescap.spice rescap/${rescap}__lin.spice] {
-            puts $channel ".include $models/$file"
-        }
-        puts $channel ".option seed=1"
-        puts $channel ".temp $temp"
-        puts $channel ".param vdd=$vdd"
-        close $channel
-        return $path
-    }
-    error "no corner $corner"
-}
-
 # The bench below its title line, after the header and the cells, as the
 # sign-off runs it
 proc run_bench {name corner cells} {
@@ -77,7 +40,7 @@ proc run_bench {name corner cells} {
     set lines [split [read $channel] \n]
     close $channel
     set deck [list "* delay_cell.test $name at $corner" \
-        ".include [write_header [file join $folder header.spice] $corner]"]
+        ".include [kit_header_file [file join $folder header.spice] [kit_corner_header $corner]]"]
     foreach file $cells {
         lappend deck ".include $file"
     }
@@ -214,7 +177,7 @@ test delay-hand-tt {the delay at tt against 0.69 R C and the inverter chain} -bo
     set folder [file join $scratch hand]
     file mkdir $folder
     rc::spiceinit $folder
-    set header [write_header [file join $folder header.spice] tt]
+    set header [kit_header_file [file join $folder header.spice] [kit_corner_header tt]]
     set units [rc::unit_values $folder $header \
         [dict create model [dict get $sizing rd_model] w_um [dict get $sizing rd_unit_w_um] \
             l_um [dict get $sizing rd_unit_l_um]] \
@@ -223,14 +186,21 @@ test delay-hand-tt {the delay at tt against 0.69 R C and the inverter chain} -bo
 
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8
+    set sizes [rc::load_sizing $sizing_file \
+        {cell_driver_wn_um cell_driver_wp_um cell_detector_wn_um cell_detector_wp_um cell_l_um}]
+    set l [dict get $sizes cell_l_um]
+    set driver_n   "w=[dict get $sizes cell_driver_wn_um] l=$l"
+    set driver_p   "w=[dict get $sizes cell_driver_wp_um] l=$l"
+    set detector_n "w=[dict get $sizes cell_detector_wn_um] l=$l"
+    set detector_p "w=[dict get $sizes cell_detector_wp_um] l=$l"
     set deck [list "* inverter chain without the unit pair" ".include $header" \
         "VDD vdd 0 1.8" "VUP up 0 PWL(0 0 0.2n 0 0.25n 1.8)" "VDOWN down 0 PWL(0 1.8 0.2n 1.8 0.25n 0)"]
     foreach {edge source} {fall up rise down} {
         lappend deck \
-            "XS1$edge in_$edge $source 0 0 $nfet w=2 l=0.15" "XS2$edge in_$edge $source vdd vdd $pfet w=4 l=0.15" \
-            "XD1$edge x_$edge in_$edge 0 0 $nfet w=2 l=0.15" "XD2$edge x_$edge in_$edge vdd vdd $pfet w=4 l=0.15" \
-            "XT1$edge out_$edge x_$edge 0 0 $nfet w=0.42 l=0.15" "XT2$edge out_$edge x_$edge vdd vdd $pfet w=0.84 l=0.15" \
-            "XL1$edge ld_$edge out_$edge 0 0 $nfet w=0.42 l=0.15" "XL2$edge ld_$edge out_$edge vdd vdd $pfet w=0.84 l=0.15"
+            "XS1$edge in_$edge $source 0 0 $nfet $driver_n" "XS2$edge in_$edge $source vdd vdd $pfet $driver_p" \
+            "XD1$edge x_$edge in_$edge 0 0 $nfet $driver_n" "XD2$edge x_$edge in_$edge vdd vdd $pfet $driver_p" \
+            "XT1$edge out_$edge x_$edge 0 0 $nfet $detector_n" "XT2$edge out_$edge x_$edge vdd vdd $pfet $detector_p" \
+            "XL1$edge ld_$edge out_$edge 0 0 $nfet $detector_n" "XL2$edge ld_$edge out_$edge vdd vdd $pfet $detector_p"
     }
     lappend deck ".control" "set num_threads=1" "tran 1p 1n 0 1p" \
         "meas tran chain_fall trig v(in_fall) val=0.9 fall=1 targ v(out_fall) val=0.9 fall=1" \
@@ -275,4 +245,29 @@ test delay-wired-corners {the drawn cell against the sizing figures at tt, ss an
 # ------------------------------------------------------------------
 
 file delete -force $scratch
+# ------------------------------------------------------------------
+# spread bound
+# ------------------------------------------------------------------
+
+# The goal holds a literal, because a sign-off file cannot read the sizing
+# output, so the literal is checked against the sizing script here.
+proc spread_bound {text} {
+    if {![regexp {figure\s*=\s*"dly_rd_spread"\s*\nvalue\s*=\s*"[^"]*"\s*\nmax\s*=\s*(\S+)} $text -> bound]} {
+        error "no max of the goal dly_rd_spread"
+    }
+    return $bound
+}
+
+test delay-spread-bound {the spread goal is the sizing script's cell_spread} -body {
+    set channel [open [file join $root signoff parts delay.toml] r]
+    set text [read $channel]
+    close $channel
+    set sizing [rc::load_sizing $sizing_file {cell_spread}]
+    expr {[spread_bound $text] == [format %.4f [dict get $sizing cell_spread]]}
+} -result 1
+
+test delay-spread-bound-garbled {a goal without its max fails} -body {
+    spread_bound "figure = \"dly_rd_spread\"\nvalue  = \"spec.a / spec.b\"\n"
+} -returnCodes error -result {no max of the goal dly_rd_spread}
+
 cleanupTests

@@ -11,6 +11,7 @@ set pdk     [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] mirror_test_[pid]]
 
 source [file join $root benches rc.tcl]
+source [file join $root tests kit_header.tcl]
 source [file join $root lib rules_sky130.tcl]
 source [file join $root lib draw.tcl]
 source [file join $root lib switch.tcl]
@@ -25,26 +26,6 @@ proc read_text {path} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-# Kit models at tt, 1.8 V and 27 C, the cards the sign-off writes for tt
-proc tt_header {} {
-    global pdk
-    set models $pdk/sky130A/libs.tech/combined
-    set lines {
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
-        ".param process_mc_factor=1" ".param mismatch_factor=1"
-    }
-    foreach file {
-        parameters_fet_tt parameters_res_nom parameters_cap_nom models_global
-        models_fet models_resistors models_capacitors
-    } {
-        lappend lines ".include $models/continuous/$file.spice"
-    }
-    lappend lines ".include $models/corners/tt.spice" \
-        ".include $models/rescap/res_typical__cap_typical.spice" \
-        ".temp 27" ".param vdd=1.8"
-    return [join $lines \n]
 }
 
 # A missing simulator or kit fails the simulation tests instead of
@@ -71,7 +52,7 @@ proc run_bench {name cells {extra {}}} {
     }
     set body [string map [list ".endc" "[join $extra \n]\n.endc"] $body]
     set includes [lmap path $cells {format ".include %s" $path}]
-    set deck [join [list "* [lindex $bench 0] ($name)" [tt_header] {*}$includes $body] \n]
+    set deck [join [list "* [lindex $bench 0] ($name)" [kit_corner_header tt] {*}$includes $body] \n]
     return [rc::ngspice $folder $name $deck]
 }
 

@@ -9,6 +9,7 @@ set root   [file dirname [file dirname [file normalize [info script]]]]
 set cases  [file join $root tests cases]
 set driver [file join $root benches rc.tcl]
 source $driver
+source [file join $root tests kit_header.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] rc_test_[pid]]
 file mkdir $scratch
@@ -56,25 +57,7 @@ proc width {z {window 10.0}} {
 # Header for the kit models at tt and 25 C, where the model temperature
 # terms are zero and the hand calculation below needs no temperature.
 proc write_header {path} {
-    global pdk
-    set models $pdk/sky130A/libs.tech/combined
-    set channel [open $path w]
-    puts $channel "* tt at 25 C for rc.test"
-    foreach line {
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
-        ".param process_mc_factor=1" ".param mismatch_factor=1"
-    } {
-        puts $channel $line
-    }
-    foreach file {
-        parameters_fet_tt parameters_res_nom parameters_cap_nom models_global
-        models_fet models_resistors models_capacitors
-    } {
-        puts $channel ".include $models/continuous/$file.spice"
-    }
-    puts $channel ".include $models/rescap/res_typical__cap_typical.spice"
-    puts $channel ".temp 25"
-    close $channel
+    kit_header_file $path [kit_header tt nom nom 25 1.8]
 }
 
 # A missing simulator or kit fails the simulation tests instead of

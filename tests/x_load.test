@@ -14,6 +14,7 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file mkdir $scratch
 
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+source [file join $root tests kit_header.tcl]
 
 # ------------------------------------------------------------------
 # helpers
@@ -28,37 +29,7 @@ proc require_ngspice {} {
     }
 }
 
-# tt header in the form the sign-off writes
-proc write_header {path} {
-    global pdk
-    set models $pdk/sky130A/libs.tech/combined
-    set channel [open $path w]
-    puts $channel "* tt for x_load.test"
-    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
-        puts $channel ".param $name=0"
-    }
-    foreach name {corner_factor process_mc_factor mismatch_factor} {
-        puts $channel ".param $name=1"
-    }
-    foreach file {
-        parameters_fet_tt parameters_res_nom parameters_cap_nom models_global
-        models_fet models_bjt models_diodes models_resistors models_capacitors
-    } {
-        puts $channel ".include $models/continuous/$file.spice"
-    }
-    foreach file {
-        corners/tt.spice corners/tt/specialized_cells.spice
-        rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice
-    } {
-        puts $channel ".include $models/$file"
-    }
-    puts $channel ".temp 27"
-    puts $channel ".param vdd=1.8"
-    close $channel
-}
-
-set header [file join $scratch header.spice]
-write_header $header
+set header [kit_header_file [file join $scratch header.spice] [kit_corner_header tt]]
 
 # Stand-in for ngspice that runs a shell body on the deck named in $2
 proc write_stub {folder body} {
