@@ -16,7 +16,7 @@ LIBRARY  := $(wildcard lib/*.tcl) layout/common.tcl
 CONFIGS  := primitives rcdd_dac
 RINGS    := $(wildcard layout/rings/*.rings)
 
-.PHONY: all sizing layouts rc test unit rings signoff clean
+.PHONY: all sizing layouts rc test unit rings signoff tied clean
 
 all: layouts rc
 
@@ -57,7 +57,7 @@ rc: layouts
 # tests and sign-off
 # ------------------------------------------------------------------
 
-test: unit rings signoff
+test: unit rings signoff tied
 
 unit: $(PARAMS)
 	$(TCLSH) tests/all.tcl
@@ -73,6 +73,11 @@ rings: layouts
 
 signoff: layouts
 	@for c in $(CONFIGS); do signoff run signoff/$$c.toml || exit 1; done
+
+# Magic counts the junction of a tied dummy twice, so the rc row is also
+# held on a corrected copy of the netlist of the last sign-off run
+tied:
+	$(TCLSH) benches/rc_tied.tcl
 
 clean:
 	rm -rf build

@@ -63,7 +63,7 @@ XS3   X     CLK2  Z     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XS4   Z     CLK1  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * C_z, reset to VSS by S4 in phase I
-XCZ1  Z     VSS   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCZ2  Z     VSS   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCZ1  Z     VSS   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+XCZ2  Z     VSS   sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 
 .ends rc_core

@@ -27,12 +27,12 @@ set inputs [dict create \
     rd_units              1 \
     rf_units              4 \
     ci_units              16 \
-    cz_unit_w_um          4.0 \
-    cz_unit_l_um          4.0 \
+    cz_unit_w_um          3.8 \
+    cz_unit_l_um          3.8 \
     cz_rows               1 \
     cz_cols               2 \
-    cx_extra_ff           62.4 \
-    cz_load_ff            77.1 \
+    cx_extra_ff           56.7 \
+    cz_load_ff            70.4 \
     s1_w_um               3.0 \
     s1_fingers            6 \
     s1d_w_um              1.6 \

@@ -51,6 +51,32 @@ test crossings-1.5 {a header already at the asked passives fails} -body {
 } -returnCodes error -result {expected four passive includes to swap in the header, found 0}
 
 # ------------------------------------------------------------------
+# wiring
+# ------------------------------------------------------------------
+
+set wired "X1 X CLK1B X VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15\nCw1 X VSS 2.9e-14\ncw2 Z VSS 5f"
+
+test crossings-3.1 {every capacitor is scaled and the devices are kept} -body {
+    split [crossings::scale_wiring $wired 1.15] \n
+} -result {{X1 X CLK1B X VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15} {Cw1 X VSS 3.335e-14} {cw2 Z VSS 5.75e-15}}
+
+test crossings-3.2 {a factor below one scales down} -body {
+    lindex [split [crossings::scale_wiring $wired 0.86] \n] 1
+} -result {Cw1 X VSS 2.494e-14}
+
+test crossings-3.3 {a netlist without a capacitor fails} -body {
+    crossings::scale_wiring [lindex [split $wired \n] 0] 1.15
+} -returnCodes error -result {the netlist has no wiring capacitor to scale}
+
+test crossings-3.4 {a capacitor line with a parameter fails} -body {
+    crossings::scale_wiring "Cw1 X VSS 2.9e-14 m=2" 1.15
+} -returnCodes error -result {capacitor line is not name, two nets and a value: Cw1 X VSS 2.9e-14 m=2}
+
+test crossings-3.5 {a capacitor value that is not a number fails} -body {
+    crossings::scale_wiring "Cw1 X VSS big" 1.15
+} -returnCodes error -result {units: capacitor Cw1: 'big' is not a number}
+
+# ------------------------------------------------------------------
 # driver
 # ------------------------------------------------------------------
 
