@@ -38,8 +38,8 @@ proc require_ngspice {} {
 }
 
 # The bench deck on the given cell files, with more control lines before
-# its .endc, run at tt. Returns the log.
-proc run_bench {name cells {extra {}}} {
+# its .endc and each edit pair applied once, run at tt. Returns the log.
+proc run_bench {name cells {extra {}} {edits {}}} {
     global root scratch
     require_ngspice
     set folder [file join $scratch $name]
@@ -49,6 +49,13 @@ proc run_bench {name cells {extra {}}} {
     set body [join [lrange $bench 1 end] \n]
     if {[string first ".endc" $body] < 0} {
         error "benches/prim_mirror.sp has no .endc"
+    }
+    foreach {old new} $edits {
+        set at [string first $old $body]
+        if {$at < 0 || [string first $old $body [expr {$at + 1}]] >= 0} {
+            error "benches/prim_mirror.sp holds '$old' other than once"
+        }
+        set body [string map [list $old $new] $body]
     }
     set body [string map [list ".endc" "[join $extra \n]\n.endc"] $body]
     set includes [lmap path $cells {format ".include %s" $path}]
@@ -79,31 +86,87 @@ set sink_cell [file join $root cells prim_cm_sink.spice]
 # output resistance against g_m r_o r_o
 # ------------------------------------------------------------------
 
-# Each of the 20 output fingers is a cascode over a mirror device, and the
-# cascode source moves with its body at VDD, so the row gives
-# R = ((g_mc + g_mbc) r_oc r_om + r_oc + r_om) / 20.
-test mirror-rout-hand {tail output resistance at tt within 20 % of g_m r_o r_o} -body {
-    set device "msky130_fd_pr__pfet_01v8"
-    set extra [list \
-        "let cascode_gm = @m.xta.xco1.$device\[gm\]" \
-        "let cascode_gmb = @m.xta.xco1.$device\[gmbs\]" \
-        "let cascode_gds = @m.xta.xco1.$device\[gds\]" \
-        "let mirror_gds = @m.xta.xmo1.$device\[gds\]" \
-        {echo "cascode_gm = $&cascode_gm"} \
-        {echo "cascode_gmb = $&cascode_gmb"} \
-        {echo "cascode_gds = $&cascode_gds"} \
-        {echo "mirror_gds = $&mirror_gds"}]
-    set log [run_bench rout_hand [list $tail_cell $sink_cell] $extra]
-    set cascode_ro [expr {1.0 / [figure $log cascode_gds]}]
-    set mirror_ro  [expr {1.0 / [figure $log mirror_gds]}]
-    set gain [expr {([figure $log cascode_gm] + [figure $log cascode_gmb]) * $cascode_ro}]
-    set hand_mohm [expr {(($gain + 1.0) * $mirror_ro + $cascode_ro) / 20.0 / 1e6}]
-    set ratio [expr {[figure $log tail_rout_mohm] / $hand_mohm}]
+# Operating point of the first output cascode and mirror device of one
+# bench instance, printed under names that start with the instance
+proc rout_probes {instance device} {
+    set lines {}
+    foreach {name element value} {cascode_gm xco1 gm cascode_gmb xco1 gmbs cascode_gds xco1 gds mirror_gds xmo1 gds} {
+        lappend lines "let ${instance}_$name = @m.$instance.$element.$device\[$value\]" \
+            "echo \"${instance}_$name = \$&${instance}_$name\""
+    }
+    return $lines
+}
+
+# Every output finger is a cascode over a mirror device, and the cascode
+# source moves against a body held on the rail, so a row of fingers gives
+# R = ((g_mc + g_mbc) r_oc r_om + r_oc + r_om) / fingers.
+proc rout_hand_mohm {log instance fingers} {
+    set cascode_ro [expr {1.0 / [figure $log ${instance}_cascode_gds]}]
+    set mirror_ro  [expr {1.0 / [figure $log ${instance}_mirror_gds]}]
+    set gain [expr {([figure $log ${instance}_cascode_gm] + [figure $log ${instance}_cascode_gmb]) * $cascode_ro}]
+    return [expr {(($gain + 1.0) * $mirror_ro + $cascode_ro) / $fingers / 1e6}]
+}
+
+proc rout_agrees {row bench_mohm hand_mohm} {
+    if {![string is double -strict $bench_mohm] || ![string is double -strict $hand_mohm] || $hand_mohm <= 0} {
+        error "$row: no output resistance to compare ($bench_mohm against $hand_mohm)"
+    }
+    set ratio [expr {$bench_mohm / $hand_mohm}]
     if {$ratio < 0.8 || $ratio > 1.25} {
-        error "bench gives [figure $log tail_rout_mohm] Mohm, hand [format %.3f $hand_mohm] Mohm"
+        error "$row bench gives $bench_mohm Mohm, hand [format %.3f $hand_mohm] Mohm"
     }
     return ok
+}
+
+# Bench instance, device and output fingers of each row
+set rout_rows {
+    tail  xta  msky130_fd_pr__pfet_01v8  20
+    sink  xsa  msky130_fd_pr__nfet_01v8  4
+}
+
+# The 10 mV step is written out in the control lines of the bench, so a
+# step changed on one row only shows against the hand figure.
+proc rout_check {row edits} {
+    global tail_cell sink_cell rout_rows
+    foreach {name instance device fingers} $rout_rows {
+        if {$name ne $row} continue
+        set log [run_bench ${row}_rout [list $tail_cell $sink_cell] [rout_probes $instance $device] $edits]
+        return [rout_agrees $row [figure $log ${row}_rout_mohm] [rout_hand_mohm $log $instance $fingers]]
+    }
+    error "no mirror row $row"
+}
+
+test mirror-rout-hand {tail output resistance at tt within 20 % of g_m r_o r_o} -body {
+    rout_check tail {}
 } -result ok
+
+test mirror-rout-hand-sink {sink output resistance at tt within 20 % of g_m r_o r_o} -body {
+    rout_check sink {}
+} -result ok
+
+test mirror-rout-hand-tail-step {a 20 mV step in the tail row fails the hand check} -body {
+    rout_check tail {"let tail_rout  = 0.01 /" "let tail_rout  = 0.02 /"}
+} -returnCodes error -match glob -result {tail bench gives * Mohm, hand * Mohm}
+
+test mirror-rout-hand-sink-step {a 20 mV step in the sink row fails the hand check} -body {
+    rout_check sink {"let sink_rout  = 0.01 /" "let sink_rout  = 0.02 /"}
+} -returnCodes error -match glob -result {sink bench gives * Mohm, hand * Mohm}
+
+test mirror-rout-band {bench against hand just inside and just past 0.8 and 1.25} -body {
+    lmap ratio {0.79 0.81 1.24 1.26} {
+        expr {[catch {rout_agrees sink $ratio 1.0}] ? "fail" : "pass"}
+    }
+} -result {fail pass pass fail}
+
+test mirror-rout-band-garbled {a hand figure of zero or a garbled figure fails} -body {
+    lmap pair {{5.0 0} {5.0 -4.9} {nan 5.0} {5.0 x}} {
+        expr {[catch {rout_agrees sink {*}$pair}] ? "fail" : "pass"}
+    }
+} -result {fail fail fail fail}
+
+test mirror-rout-hand-missing {a log without the operating point fails} -body {
+    rout_hand_mohm "xsa_cascode_gm = 6.1e-05\nxsa_cascode_gmb = 1.3e-05\nxsa_mirror_gds = 2.9e-06" xsa 4
+} -returnCodes error -result {the mirror bench printed no xsa_cascode_gds}
 
 # ------------------------------------------------------------------
 # ratio error against a unit count
@@ -123,6 +186,11 @@ test mirror-ratio-full {full tail and sink read within the rows at tt} -body {
         [expr {abs([figure $log sink_ratio_error_pct]) < 0.5}] \
         [expr {[figure $log tail_rout_mohm] > 3}] [expr {[figure $log sink_rout_mohm] > 2}]
 } -result {1 1 1 1}
+
+# An edit that does not match the deck exactly once must stop the run
+test mirror-bench-edit-missing {an edit of text missing from the bench fails} -body {
+    run_bench edit_missing [list $tail_cell $sink_cell] {} {"let sink_rout  = 0.03 /" "x"}
+} -returnCodes error -result {benches/prim_mirror.sp holds 'let sink_rout  = 0.03 /' other than once}
 
 # A bench without its cells must void the run, never print figures
 test mirror-bench-no-cell {the bench fails when a cell is missing} -body {
