@@ -114,6 +114,38 @@ The mirror bench ``benches/prim_mirror.sp`` feeds the reference from an ideal cu
 
 The ratio rows hold the systematic error only. Random mismatch of the mirror is not simulated.
 
+The output resistance of each mirror is compared at tt with a hand calculation from the operating point in the same bench, run on the schematic by ``tclsh tests/all.tcl -file mirror.test`` on 2026-12-22, so the bench column of this comparison is the schematic figure. Every output finger is a cascode over a mirror device, and the cascode source moves against a body held on the rail, so a row of n fingers gives R = ((g_mc + g_mbc) r_oc r_om + r_oc + r_om) / n. The small-signal figures are those of the first output cascode and mirror device from ngspice. The comparison is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror
+     - Fingers
+     - (g_mc + g_mbc) r_oc
+     - r_oc (kohm)
+     - r_om (kohm)
+     - Hand (Mohm)
+     - Bench (Mohm)
+     - Bench / hand
+   * - tail
+     - 20
+     - 125.1
+     - 3281
+     - 1080
+     - 6.975
+     - 7.224
+     - 1.036
+   * - sink
+     - 4
+     - 54.25
+     - 733.8
+     - 343.0
+     - 4.921
+     - 5.085
+     - 1.033
+
+The ratio must lie between 0.8 and 1.25. The step of 10 mV is written out in the control lines of the bench apart from the parameter ``step``, so it can drift on one row alone. With 20 mV in the sink line the bench reads 10.17 Mohm, twice the figure, and the comparison fails. The tests mirror-rout-hand-tail-step and mirror-rout-hand-sink-step run that edit on a copy of the bench.
+
 2.3 Delay cells
 ---------------
 
@@ -144,6 +176,61 @@ The delay bench ``benches/prim_delay.sp`` drives each cell as the sizing script 
      - at most 2000
 
 The goal ``dly_rd_spread`` divides the slowest delay of prim_dly_rd by the fastest and must stay at or below the spread of 2.0593 that the sizing script takes for T_d. The drawn cell spreads by 2.0123, because its wiring capacitance does not follow the MiM corners. The drawn cell is 10.8 % slower than the sizing script's cell at tt, 9.7 % at ss and 12.2 % at ff. About 5.5 fF of wiring from OUT to VSS and about 5.3 fF of wiring and drain junction on the inverter output add to the one R_d unit and the one C_d unit. The clock generator must therefore be trimmed on the drawn delay and not on the sizing script's figure. ngspice applies no tc1 or tc2 to the res_xhigh_po body, so every delay here is taken with a resistor that is flat over temperature.
+
+2.4 Junctions of tied devices
+-----------------------------
+
+Magic extracts a device whose source and drain are on one net with one terminal of zero length and no area. ext2spice then writes the whole diffusion area and perimeter of the net onto that terminal, on top of the areas that the other devices on the net already carry. The Magic issue "Unexpected extraction" describes this behaviour and is open. The excess is the sum of the per-terminal areas listed on the net, and the share that the terminal really has is the node total less that sum. Every cell of ``signoff run signoff/primitives.toml`` of 2026-12-22 was searched for such devices in its flat extraction and in the netlist that its benches simulate. The figures are read from that run and given in the following table, with the extracted rc_core of ``signoff run signoff/rcdd_dac.toml`` of the same day for comparison. Areas are in um2 and perimeters in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Tied devices
+     - Net and body
+     - Written on one terminal
+     - Node total
+     - Sum of per-terminal areas
+     - Excess in the simulated netlist
+   * - prim_cc_zcd
+     - 5 dummies, pfet 1 / 0.18
+     - S, n-well on S
+     - 2.99 and 25.98
+     - 2.99 and 25.98
+     - 2.095 and 18.19
+     - none
+   * - prim_cc_quant
+     - 9 dummies, pfet 3 / 0.5
+     - S, n-well on S
+     - 15.66 and 118.44
+     - 15.66 and 118.44
+     - 11.31 and 85.54
+     - none
+   * - prim_cm_tail
+     - 4 dummies, pfet 4 / 1
+     - VDD, n-well on VDD
+     - 22.04 and 163.02
+     - 22.04 and 163.02
+     - 17.98 and 132.99
+     - 17.98 and 132.99
+   * - prim_cm_sink
+     - 4 dummies, nfet 2 / 1
+     - VSS, substrate on VSS
+     - 5.80 and 45.80
+     - 5.80 and 45.80
+     - 3.77 and 29.77
+     - 3.77 and 29.77
+   * - rc_core
+     - 2 fingers of S1D, nfet 1.6 / 0.15
+     - X, substrate on VSS
+     - 4.78 and 34.06
+     - 4.78 and 34.06
+     - 4.02 and 28.31
+     - 4.02 and 28.31
+
+In the flat extraction the written figures are the node totals of the diffusion class of the device, so the excess there equals the sum of the per-terminal areas in every row. The pairs are simulated on the netlist of the resistance extraction, which splits S into many nodes and gives every tied terminal no area at all. There the double count is absent, and the real share of 0.895 um2 on the ZCD pair and 4.35 um2 on the quantizer pair is missing instead. The mirrors and rc_core are simulated on the flat extraction and carry the excess. The delay cells prim_dly_rd and prim_dly_alt contain no transistor with both terminals on one net, and neither does any other primitive. The shorted dummy resistor and MiM units of the delay cells and of the resistor and MiM arrays carry no area or perimeter parameter, so they cannot carry the excess.
+
+In every primitive the body of the tied device is on the same net as its source and drain, so the junction that carries the excess has both ends on one node and adds no capacitance. An ngspice AC run at 1 MHz of one device of each row, with the written area against the real share, moved the node capacitance by less than 1e-10 fF at tt, ss and ff. The double count therefore moves no figure of the primitives, neither the offset and output resistance rows nor a dynamic figure. The same run on the S1D finger of rc_core, with X at 0.4 V and its body on VSS, gives 1.11 fF per um2 and 0.037 fF per um of nfet junction at tt and 5.5 fF of excess on X (6.5 fF at ss and 4.5 fF at ff), which moves the rc pulse width. That AC deck was a scratch run and is not committed.
 
 3. Second Calculations
 ======================
