@@ -90,7 +90,13 @@ set sink_cell [file join $root cells prim_cm_sink.spice]
 # bench instance, printed under names that start with the instance
 proc rout_probes {instance device} {
     set lines {}
-    foreach {name element value} {cascode_gm xco1 gm cascode_gmb xco1 gmbs cascode_gds xco1 gds mirror_gds xmo1 gds} {
+    set probes {
+        cascode_gm   xco1  gm
+        cascode_gmb  xco1  gmbs
+        cascode_gds  xco1  gds
+        mirror_gds   xmo1  gds
+    }
+    foreach {name element value} $probes {
         lappend lines "let ${instance}_$name = @m.$instance.$element.$device\[$value\]" \
             "echo \"${instance}_$name = \$&${instance}_$name\""
     }
