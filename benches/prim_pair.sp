@@ -6,7 +6,9 @@ prim_pair input-referred offset of the common-centroid pairs
 
 * Input B of each pair is driven from the difference of the two drain
 * currents with a gain of 1e7 V/A, so at the operating point the drain
-* currents are equal and V(B) - V(A) is the input-referred offset.
+* currents are equal and V(B) - V(A) is the input-referred offset. The
+* tail drop is VDD - V(S) at the same point, the voltage that a drawn
+* tail would have to work in.
 
 .param supply = {vdd}
 .param drain  = 0.4
@@ -39,17 +41,25 @@ set num_threads=1
 op
 let zcd_offset = 1000 * (v(zgb) - v(zga))
 let quant_offset = 1000 * (v(qgb) - v(qga))
+let zcd_drop = v(vdd) - v(zs)
+let quant_drop = v(vdd) - v(qs)
 echo "zcd_offset_mv = $&zcd_offset"
 echo "quant_offset_mv = $&quant_offset"
+echo "zcd_tail_drop_v = $&zcd_drop"
+echo "quant_tail_drop_v = $&quant_drop"
 
 * same sample at both ends of the input range
 alter VQA dc = 0.3
 op
 let quant_low = 1000 * (v(qgb) - v(qga))
+let quant_drop_low = v(vdd) - v(qs)
 echo "quant_offset_low_mv = $&quant_low"
+echo "quant_tail_drop_low_v = $&quant_drop_low"
 alter VQA dc = 0.7
 op
 let quant_high = 1000 * (v(qgb) - v(qga))
+let quant_drop_high = v(vdd) - v(qs)
 echo "quant_offset_high_mv = $&quant_high"
+echo "quant_tail_drop_high_v = $&quant_drop_high"
 .endc
 .end
