@@ -64,22 +64,58 @@ proc cc_pair::pad_sides {owners alternate} {
     return $sides
 }
 
-# Heights of the tracks above the diffusion centre. The bottom side is
-# the mirror of the top, so each device has as many short gate stubs as
-# long ones.
+# Heights of the tracks from the diffusion centre: the drain tracks
+# nearest the row, the source tracks next and the gate tracks outermost.
 proc cc_pair::tracks {pad_y} {
     set via2     [draw::rule via2.size]
     set via2_end [draw::rule via2.met2_enclosure_end]
     set metal3_h [expr {max([draw::rule met3.width], $via2 + 2 * [draw::rule via2.met3_enclosure])}]
     set metal2_h [draw::rule via1.size]
 
-    set inner_drain [expr {$pad_y + [draw::rule ccpair.track_gap]}]
-    set outer_drain [expr {$inner_drain + $metal3_h + [draw::rule met3.space]}]
-    set inner_gate  [expr {$outer_drain + $via2 / 2.0 + $via2_end + [draw::rule met2.space] + $metal2_h / 2.0}]
-    set outer_gate  [expr {$inner_gate + $metal2_h + [draw::rule met2.space]}]
+    set drain      [expr {$pad_y + [draw::rule ccpair.track_gap]}]
+    set source     [expr {$drain + $metal3_h + [draw::rule met3.space]}]
+    set inner_gate [expr {$source + $via2 / 2.0 + $via2_end + [draw::rule met2.space] + $metal2_h / 2.0}]
+    set outer_gate [expr {$inner_gate + $metal2_h + [draw::rule met2.space]}]
     return [dict create metal3_h $metal3_h metal2_h $metal2_h \
-        inner_drain $inner_drain outer_drain $outer_drain \
-        inner_gate $inner_gate outer_gate $outer_gate]
+        drain $drain source $source inner_gate $inner_gate outer_gate $outer_gate]
+}
+
+# Signed height of every track. DA runs above the row and DB below, each
+# with a source track outside it, and the gate tracks are mirrored the
+# same way, so that A above the row is B below it: each drain has one
+# riser length, one via count and the same crossings, and meets the inner
+# track of its own gate.
+proc cc_pair::track_heights {tracks} {
+    set heights [dict create]
+    foreach {top bottom level} {
+        DA        DB        drain
+        S_top     S_bottom  source
+        GA_top    GB_bottom inner_gate
+        GB_top    GA_bottom outer_gate
+    } {
+        dict set heights $top    [dict get $tracks $level]
+        dict set heights $bottom [expr {-[dict get $tracks $level]}]
+    }
+    return $heights
+}
+
+# Metal2 riser of a stripe of net: from the ends of its contact column
+# to the far side of each of its via2s. Returns {y1 y2 tracks}.
+proc cc_pair::riser {net heights contact_low contact_high} {
+    set margin [expr {[draw::rule via2.size] / 2.0 + [draw::rule via2.met2_enclosure_end]}]
+    set names [lsort [dict keys $heights $net]]
+    lappend names {*}[lsort [dict keys $heights ${net}_*]]
+    if {![llength $names]} {
+        error "cc_pair: no track for net '$net'"
+    }
+    set y1 $contact_low
+    set y2 $contact_high
+    foreach name $names {
+        set height [dict get $heights $name]
+        set y1 [expr {min($y1, $height - $margin)}]
+        set y2 [expr {max($y2, $height + $margin)}]
+    }
+    return [list $y1 $y2 $names]
 }
 
 # ------------------------------------------------------------------
@@ -165,30 +201,22 @@ proc cc_pair_draw {name x y args} {
     set via_top [expr {$cy + $w / 2.0 - $via1_end - [draw::rule ccpair.stripe_inset]}]
     set via_bottom [expr {$cy - $w / 2.0 + $via1_end + [draw::rule ccpair.stripe_inset]}]
 
-    set y_of [dict create \
-        DB [expr {$cy + [dict get $tracks inner_drain]}] \
-        DA [expr {$cy + [dict get $tracks outer_drain]}] \
-        S  [expr {$cy - [dict get $tracks inner_drain]}] \
-        GA_top    [expr {$cy + [dict get $tracks inner_gate]}] \
-        GB_top    [expr {$cy + [dict get $tracks outer_gate]}] \
-        GB_bottom [expr {$cy - [dict get $tracks inner_gate]}] \
-        GA_bottom [expr {$cy - [dict get $tracks outer_gate]}]]
+    set heights [cc_pair::track_heights $tracks]
+    set y_of [dict map {track height} $heights {expr {$cy + $height}}]
 
-    # stripes up to their metal3 track
+    # stripes up or down to their metal3 tracks
     set metal2_half [expr {$via2 / 2.0}]
     foreach stripe_x $stripes net $nets {
         draw::via1_column $stripe_x $via_bottom $via_top
-        set track_y [dict get $y_of $net]
-        if {$net eq "S"} {
-            set y1 [expr {$track_y - $metal2_half - $via2_end}]
-            set y2 [expr {$via_top + $via1_end}]
-        } else {
-            set y1 [expr {$via_bottom - $via1_end}]
-            set y2 [expr {$track_y + $metal2_half + $via2_end}]
+        lassign [cc_pair::riser $net $heights [expr {$via_bottom - $via1_end - $cy}] \
+            [expr {$via_top + $via1_end - $cy}]] y1 y2 names
+        draw::paint metal2 [expr {$stripe_x - $metal2_half}] [expr {$cy + $y1}] \
+            [expr {$stripe_x + $metal2_half}] [expr {$cy + $y2}]
+        foreach name $names {
+            set track_y [dict get $y_of $name]
+            draw::paint via2 [expr {$stripe_x - $metal2_half}] [expr {$track_y - $metal2_half}] \
+                [expr {$stripe_x + $metal2_half}] [expr {$track_y + $metal2_half}]
         }
-        draw::paint metal2 [expr {$stripe_x - $metal2_half}] $y1 [expr {$stripe_x + $metal2_half}] $y2
-        draw::paint via2 [expr {$stripe_x - $metal2_half}] [expr {$track_y - $metal2_half}] \
-            [expr {$stripe_x + $metal2_half}] [expr {$track_y + $metal2_half}]
     }
 
     # metal3 tracks, all over the whole row
@@ -196,12 +224,14 @@ proc cc_pair_draw {name x y args} {
     set metal3_half [expr {[dict get $tracks metal3_h] / 2.0}]
     set track_x1 [expr {[lindex $stripes 0] - $metal2_half - $metal3_end}]
     set track_x2 [expr {[lindex $stripes end] + $metal2_half + $metal3_end}]
-    foreach net {S DA DB} {
-        set track_y [dict get $y_of $net]
+    foreach {name terminal} {DA da DB db S_top {} S_bottom s} {
+        set track_y [dict get $y_of $name]
         set track [draw::box $track_x1 [expr {$track_y - $metal3_half}] \
             $track_x2 [expr {$track_y + $metal3_half}]]
         draw::paint metal3 {*}$track
-        dict set result [string tolower $net] [dict create layer metal3 box $track]
+        if {$terminal ne ""} {
+            dict set result $terminal [dict create layer metal3 box $track]
+        }
     }
 
     # gate stubs, and dummy gates to the source stripes on either side
@@ -226,12 +256,6 @@ proc cc_pair_draw {name x y args} {
                 set bridge_y2 [expr {$pad_centre + $via1 / 2.0}]
                 draw::paint metal2 [expr {$left_x - $metal2_half}] $bridge_y1 \
                     [expr {$right_x + $metal2_half}] $bridge_y2
-                if {$side eq "top"} {
-                    foreach stripe_x [list $left_x $right_x] {
-                        draw::paint metal2 [expr {$stripe_x - $metal2_half}] $via_top \
-                            [expr {$stripe_x + $metal2_half}] $bridge_y2
-                    }
-                }
                 continue
             }
             set track_y [dict get $y_of G${owner}_$side]
