@@ -45,6 +45,8 @@ Every figure of this section comes from ``signoff run signoff/primitives.toml`` 
 2.1 Input pairs
 ---------------
 
+The figures of this section come from ``signoff run signoff/primitives.toml`` of 2026-12-22 on the pairs with mirrored drain tracks (DA above the row, DB below it). That run ended in SIGNOFF OPEN, with the three quantizer tail drop rows listed in ``signoff/pending`` for that run only.
+
 The offset bench ``benches/prim_pair.sp`` feeds each pair from an ideal tail, holds both drains at 0.4 V and moves input B with a high-gain loop until the drain currents are equal, so the offset is V(B) - V(A). The ZCD pair runs at 25 uA a side with A at VREF2 (0.2 V), and the quantizer pair at 50 uA a side with A at 0.5 V, 0.3 V and 0.7 V. The rows take 40 mismatch samples at each corner, and the 3 sigma row bounds the mean plus and minus 3 sigma. The results are given in the following table.
 
 .. list-table::
@@ -56,27 +58,98 @@ The offset bench ``benches/prim_pair.sp`` feeds each pair from an ideal tail, ho
      - ff
      - Limit
    * - ZCD pair, mean offset (mV)
-     - 0.885
-     - 0.899
-     - 0.871
+     - 0.887
+     - 0.902
+     - 0.873
      - +-5
    * - ZCD pair, mean - 3 sigma to mean + 3 sigma (mV)
-     - -22.01 to 23.78
-     - -22.34 to 24.14
+     - -22.01 to 23.79
+     - -22.34 to 24.15
      - -21.69 to 23.43
      - +-35
    * - quantizer pair at 0.5 V, mean offset (mV)
-     - 0.211
-     - 0.212
-     - 0.210
+     - 0.215
+     - 0.216
+     - 0.214
      - +-1.5
    * - quantizer pair at 0.5 V, mean - 3 sigma to mean + 3 sigma (mV)
-     - -6.91 to 7.33
-     - -6.95 to 7.37
-     - -6.86 to 7.27
+     - -6.90 to 7.33
+     - -6.94 to 7.37
+     - -6.85 to 7.28
      - +-10
 
-The quantizer rows at 0.3 V and 0.7 V agree with the row at 0.5 V within 0.01 mV, because the pair's n-well is tied to its source. The sign-off tool draws the same 40 samples at every corner, so the corners differ only by the device models. The 40 samples give a sigma of 7.6 mV for the ZCD pair, while 300 samples at tt (``signoff sim signoff/primitives.toml prim_pair --corner tt --samples 300``) give 9.34 mV, which is why the ZCD bound is wider than three times the 40-sample figure. Without mismatch (``--samples 0``) the extracted ZCD pair has a systematic offset of -0.18 mV and the quantizer pair -0.03 mV at every corner.
+The quantizer rows at 0.3 V and 0.7 V agree with the row at 0.5 V within 0.01 mV, because the pair's n-well is tied to its source. The sign-off tool draws the same 40 samples at every corner, so the corners differ only by the device models. The 40 samples give a sigma of 7.6 mV for the ZCD pair, while 300 samples at tt (``signoff sim signoff/primitives.toml prim_pair --corner tt --samples 300`` of 2026-12-22) give 9.34 mV, which is why the ZCD bound is wider than three times the 40-sample figure. Without mismatch the extracted ZCD pair has a systematic offset of -0.18 mV and the quantizer pair -0.02 mV at every corner.
+
+The same bench prints the drop from VDD to the common source at every input level. A drawn tail must work in that drop. The ZCD tail is the cascode mirror prim_cm_tail, whose rows are taken with its output 0.5 V below VDD (section 2.2), so every drop row asks for 0.5 V. No quantizer tail is drawn yet, and the quantizer rows take the same 0.5 V. The drops are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drop from VDD to the common source (V)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - ZCD pair, A at 0.2 V
+     - 0.660
+     - 0.524
+     - 0.791
+     - at least 0.5
+   * - quantizer pair, A at 0.3 V
+     - 0.383
+     - 0.274
+     - 0.481
+     - at least 0.5
+   * - quantizer pair, A at 0.5 V
+     - 0.185
+     - 0.075
+     - 0.282
+     - at least 0.5
+   * - quantizer pair, A at 0.7 V
+     - -0.013
+     - -0.123
+     - 0.084
+     - at least 0.5
+
+The ZCD pair meets its row with 24 mV to spare at ss. The quantizer pair misses at every input level and corner, and with A at 0.7 V its common source sits above VDD at tt and ss, so no tail can supply it there. Its input range or its pair must be revisited with the quantizer. The offset rows can be met at these points because the tail of the bench is ideal.
+
+The drain balance bench ``benches/prim_pair_cap.sp`` places each pair twice, with 1 V of ac at 1 MHz on DA in one copy and on DB in the other. The gates are held at the input level of the offset bench, the drains at 0.4 V, and the common source at the level that the same ideal tail gives it. A drain's capacitance is the imaginary part of its source current over 2 pi f, and its coupling to the gate of the same device is that of the gate source's current. Each row bounds the difference of A and B in percent of their mean. The results are given in the following table, beside those of the layout as first drawn (DA on the outer metal3 track above the row, DB on the inner one, ``signoff run signoff/primitives.toml --only spec`` of 2026-12-22 on the layout of commit 46d031b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - A less B in percent of the mean
+     - tt
+     - ss
+     - ff
+     - First drawn, tt to ff
+     - Limit
+   * - ZCD pair, drain capacitance
+     - -0.18
+     - -0.17
+     - -0.18
+     - +7.09 to +7.59
+     - +-3
+   * - ZCD pair, drain to gate coupling
+     - -0.19
+     - -0.15
+     - -0.29
+     - +44.58 to +57.61
+     - +-3
+   * - quantizer pair, drain capacitance
+     - -0.07
+     - -0.06
+     - -0.07
+     - +2.86 to +3.00
+     - +-3
+   * - quantizer pair, drain to gate coupling
+     - -0.01
+     - -0.01
+     - -0.01
+     - +18.83 to +19.13
+     - +-3
+
+At tt the ZCD drains carry 4.549 fF (DA) and 4.557 fF (DB) with 0.424 fF and 0.425 fF to their gates, and the quantizer drains 17.450 fF and 17.461 fF with 3.197 fF to their gates. About 1.3 fF of the ZCD figure and 7 fF of the quantizer figure are junction and overlap of the devices, which are equal for A and B. The wiring difference of the first drawing was 0.53 fF on the quantizer drains, so its drain row failed only at ff, by 0.002 points. The wiring part of the figure is checked by ``tests/pair.test`` pair-7.1, which runs the bench on the capacitors of the redrawn pairs without their devices and compares every capacitance with the sum of the capacitors by hand within 1 % (3.2324 fF for the ZCD DA and 10.4619 fF for the quantizer DA, equal to four digits).
 
 2.2 Cascode mirrors
 -------------------

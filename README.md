@@ -184,7 +184,7 @@ The returned terminals are `in` (metal2 gate run), `out` (metal3 wire to the MiM
 
 ### 6.5 cc_pair_draw
 
-`cc_pair_draw NAME X Y ?options?` draws two matched devices A and B of one type as one generator instance (NAME_abba) with its own tap ring. With four fingers a device the finger order is X AA X BB X BB X AA X, where each unit is two fingers around its drain and X is a shorted dummy, so every source stripe carries the current of one finger only. The common source and both drains run on metal3 tracks of equal length. Each gate has a metal2 track above and one below the row, joined at both ends, with GA joined on the left and GB on the right, so that both gates see the same track length and via count. X and Y are the lower left corner of the device. Its options are listed in the following table.
+`cc_pair_draw NAME X Y ?options?` draws two matched devices A and B of one type as one generator instance (NAME_abba) with its own tap ring. With four fingers a device the finger order is X AA X BB X BB X AA X, where each unit is two fingers around its drain and X is a shorted dummy, so every source stripe carries the current of one finger only. DA runs on a metal3 track above the row and DB on one below it, each inside a source track that every source stripe reaches, so that the wiring below the row is the mirror of the wiring above it with A and B exchanged and both drains have one riser length, one via count and the same crossings. Each gate has a metal2 track above and one below the row, joined at both ends, with GA joined on the left and GB on the right, so that both gates see the same track length and via count. The inner gate track is GA's above the row and GB's below it, next to the drain of the same device. X and Y are the lower left corner of the device. Its options are listed in the following table.
 
 | Option     | Default | Meaning                                                          |
 |------------|---------|------------------------------------------------------------------|
@@ -195,7 +195,7 @@ The returned terminals are `in` (metal2 gate run), `out` (metal3 wire to the MiM
 | `-pattern` | abba    | `abba` (the cross-quad is not drawn yet)                         |
 | `-body`    | source  | `source` (PMOS well tied to S in li1) or `rail` (ring on metal1) |
 
-An nfet pair needs `-body rail`. The returned terminals are `ga` and `gb` (metal2, the upper gate tracks), `da`, `db` and `s` (metal3), `body` with `-body rail` (metal1, the right side of the ring), the generator's `instance` name and the `bbox`. A guard ring is drawn around the pair by the caller with `guard_ring_draw`.
+An nfet pair needs `-body rail`. The returned terminals are `ga` and `gb` (metal2, the upper gate tracks), `da`, `db` and `s` (metal3, `s` the lower source track), `body` with `-body rail` (metal1, the right side of the ring), the generator's `instance` name and the `bbox`. A guard ring is drawn around the pair by the caller with `guard_ring_draw`.
 
 ### 6.6 cascode_mirror_draw
 
