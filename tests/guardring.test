@@ -19,20 +19,24 @@ file delete -force $scratch
 file mkdir $scratch
 exec python3 [file join $root tests cases guardring_cases.py] $scratch 2>@1
 
-proc write_list {name text} {
+proc write_file {name text} {
     global scratch
-    set path [file join $scratch $name.groups]
+    set path [file join $scratch $name]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
     return $path
 }
 
+proc write_list {name text} {
+    return [write_file $name.groups $text]
+}
+
 # Runs the check and returns its exit status and output.
-proc check {case text {cell top}} {
+proc check {case text {cell top} args} {
     global tool scratch
     set list [write_list $case $text]
-    set status [catch {exec $tool [file join $scratch $case.gds] $cell $list 2>@1} output]
+    set status [catch {exec $tool [file join $scratch $case.gds] $cell $list {*}$args 2>@1} output]
     regsub {\nchild process exited abnormally$} $output {} output
     if {$status} {
         set code [lindex $::errorCode 0]
@@ -149,6 +153,116 @@ group pair: pass (p ring closed on tap, li1 and met1, net VSS)
 guardring_check: FAIL (1 of 2 groups)}}
 
 # ------------------------------------------------------------------
+# corner points
+# ------------------------------------------------------------------
+
+# Two arms that meet at one point are not connected on the mask.
+foreach layer {tap li1 met1} {
+    test guardring-corner-$layer "a $layer ring without a corner square is open" -body {
+        check corner_$layer $pair
+    } -result [list 1 "group pair: FAIL (p ring open on $layer)
+guardring_check: FAIL (1 of 1 groups)"]
+}
+
+test guardring-kiss {a side cut into pieces that meet at one point is open} -body {
+    check kiss $pair
+} -result {1 {group pair: FAIL (p ring open on tap, li1 and met1)
+guardring_check: FAIL (1 of 1 groups)}}
+
+# ------------------------------------------------------------------
+# contacts along the sides
+# ------------------------------------------------------------------
+
+test guardring-no-licon-side {a side without licon fails} -body {
+    check no_licon_side $pair
+} -result {1 {group pair: FAIL (p ring has no licon on its right side at x 5.500 um)
+guardring_check: FAIL (1 of 1 groups)}}
+
+test guardring-no-mcon-side {a side without mcon fails} -body {
+    check no_mcon_side $pair
+} -result {1 {group pair: FAIL (p ring has no mcon on its right side at x 5.500 um)
+guardring_check: FAIL (1 of 1 groups)}}
+
+# Every gap between cuts of the closed ring is exactly the space, so the
+# closed test passes at both spacing limits.
+test guardring-licon-space-past {a licon gap 5 nm over licon.space fails} -body {
+    check licon_space_past $pair
+} -result {1 {group pair: FAIL (p ring has a 0.175 um stretch without licon (limit 0.170 um) on its right side at x 5.500 um)
+guardring_check: FAIL (1 of 1 groups)}}
+
+test guardring-mcon-space-past {an mcon gap 5 nm over mcon.space fails} -body {
+    check mcon_space_past $pair
+} -result {1 {group pair: FAIL (p ring has a 0.195 um stretch without mcon (limit 0.190 um) on its right side at x 5.500 um)
+guardring_check: FAIL (1 of 1 groups)}}
+
+test guardring-licon-end-limit {the first licon 0.48 um from the corner passes} -body {
+    check licon_end_limit $pair
+} -result {0 {group pair: pass (p ring closed on tap, li1 and met1, net VSS)
+guardring_check: PASS}}
+
+test guardring-licon-end-past {the first licon 0.485 um from the corner fails} -body {
+    check licon_end_past $pair
+} -result {1 {group pair: FAIL (p ring has a 0.485 um stretch without licon (limit 0.480 um) on its right side at x 5.500 um)
+guardring_check: FAIL (1 of 1 groups)}}
+
+test guardring-mcon-end-limit {the last mcon 0.50 um from the corner passes} -body {
+    check mcon_end_limit $pair
+} -result {0 {group pair: pass (p ring closed on tap, li1 and met1, net VSS)
+guardring_check: PASS}}
+
+test guardring-mcon-end-past {the last mcon 0.505 um from the corner fails} -body {
+    check mcon_end_past $pair
+} -result {1 {group pair: FAIL (p ring has a 0.505 um stretch without mcon (limit 0.500 um) on its right side at x 5.500 um)
+guardring_check: FAIL (1 of 1 groups)}}
+
+test guardring-chamfer {a ring with an inner edge at 45 degrees fails} -body {
+    check chamfer $pair
+} -result {1 {group pair: FAIL (p ring has an inner edge from (-2.000, -1.500) to (-1.500, -2.000) um that is not horizontal or vertical)
+guardring_check: FAIL (1 of 1 groups)}}
+
+test guardring-plate {plates without a hole around the gates fail} -body {
+    check plate $pair
+} -result {1 {group pair: FAIL (p ring has no inner edge around the gates)
+guardring_check: FAIL (1 of 1 groups)}}
+
+# ------------------------------------------------------------------
+# a device's own tap ring inside the ring
+# ------------------------------------------------------------------
+
+test guardring-device-ring {a device tap ring without met1 inside a whole ring passes} -body {
+    check device_ring $pair
+} -result {0 {group pair: pass (p ring closed on tap, li1 and met1, net VSS)
+guardring_check: PASS}}
+
+# Both stacks have two layers, and the outer one names the open layer.
+test guardring-device-tap-gap {a tap gap around a device tap ring is open on tap} -body {
+    check device_tap_gap $pair
+} -result {1 {group pair: FAIL (p ring open on tap)
+guardring_check: FAIL (1 of 1 groups)}}
+
+test guardring-device-li1-gap {an li1 gap around a device tap ring is open on li1} -body {
+    check device_li1_gap $pair
+} -result {1 {group pair: FAIL (p ring open on li1, no closed li1 ring has licon to its tap ring)
+guardring_check: FAIL (1 of 1 groups)}}
+
+test guardring-device-tap-corner {a tap corner point around a device tap ring is open on tap} -body {
+    check device_tap_corner $pair
+} -result {1 {group pair: FAIL (p ring open on tap)
+guardring_check: FAIL (1 of 1 groups)}}
+
+# The outer stack has three layers and the device ring two.
+test guardring-device-no-licon {a side without licon around a device tap ring fails} -body {
+    check device_no_licon $pair
+} -result {1 {group pair: FAIL (p ring has no licon on its right side at x 5.500 um)
+guardring_check: FAIL (1 of 1 groups)}}
+
+# The inner stack has three layers and the outer ring, cut on met1, two.
+test guardring-inner-no-mcon {an inner ring without an mcon side inside a ring cut on met1 fails} -body {
+    check inner_no_mcon $pair
+} -result {1 {group pair: FAIL (p ring has no mcon on its right side at x 5.500 um)
+guardring_check: FAIL (1 of 1 groups)}}
+
+# ------------------------------------------------------------------
 # device names
 # ------------------------------------------------------------------
 
@@ -238,6 +352,35 @@ test guardring-empty-list {a list of comments only fails} -body {
     list $status [regexp {closed.groups names no group} $output]
 } -result {1 1}
 
+test guardring-rules-given {the rule table of the library given as RULES passes} -body {
+    check closed $pair top [file join $root lib rules_sky130.tcl]
+} -result {0 {group pair: pass (p ring closed on tap, li1 and met1, net VSS)
+guardring_check: PASS}}
+
+test guardring-no-rules {a missing rule table fails} -body {
+    lassign [check closed $pair top [file join $scratch norules.tcl]] status output
+    list $status [regexp {cannot read rule table \S+/norules.tcl} $output] \
+        [string match "*guardring_check: FAIL (input)" $output]
+} -result {1 1 1}
+
+test guardring-rules-garbled {a rule line without a value fails with its line number} -body {
+    set rules [write_file garbled.tcl "set rules \[dict create\]\ndict set rules licon.space 0.17\ndict set rules mcon.space\n"]
+    lassign [check closed $pair top $rules] status output
+    list $status [regexp {garbled.tcl line 3: cannot read 'dict set rules mcon.space'} $output]
+} -result {1 1}
+
+test guardring-rules-no-key {a rule table without mcon.space fails} -body {
+    set rules [write_file no_key.tcl "dict set rules licon.space 0.17\ndict set rules guardring.corner_gap 0.31\n"]
+    lassign [check closed $pair top $rules] status output
+    list $status [regexp {no_key.tcl gives no mcon.space} $output]
+} -result {1 1}
+
+test guardring-rules-not-number {a rule that is not a length fails} -body {
+    set rules [write_file not_number.tcl "dict set rules licon.space 0.17\ndict set rules mcon.space wide\ndict set rules guardring.corner_gap 0.31\n"]
+    lassign [check closed $pair top $rules] status output
+    list $status [regexp {not_number.tcl: mcon.space 'wide' is not a length in um} $output]
+} -result {1 1}
+
 # Without its site folders python finds no klayout module, as on a
 # machine without KLayout.
 test guardring-no-klayout {a python without klayout.db fails} -body {
@@ -249,6 +392,11 @@ test guardring-no-klayout {a python without klayout.db fails} -body {
 
 test guardring-usage {a wrong argument count fails} -body {
     set status [catch {exec $tool [file join $scratch closed.gds] top 2>@1} output]
+    list $status [regexp {usage: guardring_check GDS CELL GROUPS} $output]
+} -result {1 1}
+
+test guardring-usage-long {five arguments fail} -body {
+    set status [catch {exec $tool [file join $scratch closed.gds] top a b c 2>@1} output]
     list $status [regexp {usage: guardring_check GDS CELL GROUPS} $output]
 } -result {1 1}
 

@@ -29,9 +29,12 @@ LABEL = {MET1: (68, 5), MET2: (69, 5)}
 
 WIDTH   = 500
 CUT     = 170
-PITCH   = 500
+CORNER  = 310
 IMPLANT = 125
 GRID    = 5
+
+# cut layer, spacing of the guard_ring primitive
+CUTS = {"licon": (LICON, 170), "mcon": (MCON, 190)}
 
 
 # ------------------------------------------------------------------
@@ -67,8 +70,18 @@ class Case:
         instance = parent.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
         instance.set_property(61, name)
 
-    def ring(self, x1, y1, x2, y2, kind="p", cut=(), gap=GRID, missing=(), net="VSS"):
-        """Tap, li1 and met1 ring inside (x1 y1 x2 y2) outwards, cut on the right side."""
+    def ring(self, x1, y1, x2, y2, kind="p", cut=(), gap=GRID, missing=(), net="VSS",
+             layers=("tap", "li1", "met1"), corner=(), kiss=(), drop=(), contacts=None):
+        """Ring inside (x1 y1 x2 y2) outwards, drawn as guard_ring draws it.
+
+        cut      layers cut by a gap on the right side
+        missing  sides left out on every layer
+        layers   layers drawn, of tap, li1 and met1
+        corner   layers without the bottom left corner square
+        kiss     layers whose right side is two pieces meeting at one point
+        drop     (cut layer, side) pairs drawn without cuts
+        contacts function (cut layer, side, starts) returning the cut starts
+        """
         w = WIDTH
         middle = (y1 + y2) // 2
         sides = {
@@ -77,14 +90,20 @@ class Case:
             "left":   (x1 - w, y1, x1, y2),
             "right":  (x2, y1, x2 + w, y2),
         }
-        layers = {"tap": TAP, "li1": LI1, "met1": MET1}
-        for layer_name, layer in layers.items():
+        shapes = {"tap": TAP, "li1": LI1, "met1": MET1}
+        for layer_name in layers:
+            layer = shapes[layer_name]
             for side, (a, b, c, d) in sides.items():
                 if side in missing:
                     continue
+                if side == "bottom" and layer_name in corner:
+                    a = x1
                 if side == "right" and layer_name in cut:
                     self.box(self.top, layer, a, b, c, middle)
                     self.box(self.top, layer, a, middle + gap, c, d)
+                elif side == "right" and layer_name in kiss:
+                    self.box(self.top, layer, a, b, a + w // 2, middle)
+                    self.box(self.top, layer, a + w // 2, middle, c, d)
                 else:
                     self.box(self.top, layer, a, b, c, d)
 
@@ -93,24 +112,32 @@ class Case:
         if kind == "n":
             self.box(self.top, NWELL, x1 - w - 1000, y1 - w - 1000, x2 + w + 1000, y2 + w + 1000)
 
-        # contacts along every side, kept clear of the cut
-        for side, (a, b, c, d) in sides.items():
-            if side in missing:
-                continue
-            horizontal = (c - a) > (d - b)
-            start, stop = (a, c) if horizontal else (b, d)
-            position = start + PITCH // 2
-            while position + CUT < stop:
-                if not (side == "right" and abs(position - middle) < PITCH):
-                    if horizontal:
-                        x, y = position, (b + d - CUT) // 2
+        # cuts centred in strips that stop CORNER short of the inner corners
+        cut_names = ("licon", "mcon") if "met1" in layers else ("licon",)
+        inner = {"bottom": (x1, x2), "top": (x1, x2), "left": (y1, y2), "right": (y1, y2)}
+        for cut_name in cut_names:
+            layer, space = CUTS[cut_name]
+            pitch = CUT + space
+            for side, (a, b, c, d) in sides.items():
+                if side in missing or (cut_name, side) in drop:
+                    continue
+                low, high = inner[side]
+                length = high - low - 2 * CORNER
+                count = (length + space) // pitch
+                inset = (length - count * pitch + space) // 2 // GRID * GRID
+                starts = [low + CORNER + inset + index * pitch for index in range(count)]
+                if side == "right" and (cut or kiss):
+                    starts = [s for s in starts if s + CUT <= middle - WIDTH or s >= middle + WIDTH]
+                if contacts:
+                    starts = contacts(cut_name, side, starts)
+                for start in starts:
+                    if side in ("bottom", "top"):
+                        x, y = start, (b + d - CUT) // 2
                     else:
-                        x, y = (a + c - CUT) // 2, position
-                    self.box(self.top, LICON, x, y, x + CUT, y + CUT)
-                    self.box(self.top, MCON, x, y, x + CUT, y + CUT)
-                position += PITCH
+                        x, y = (a + c - CUT) // 2, start
+                    self.box(self.top, layer, x, y, x + CUT, y + CUT)
 
-        if net and "left" not in missing:
+        if net and "left" not in missing and "met1" in layers:
             self.label(MET1, net, x1 - w // 2, middle)
 
     def write(self, folder):
@@ -123,8 +150,12 @@ def pair(case, x=0, y=0, prefix="pair", implant=NSDM):
 
 
 # The pair spans (0 0 3500 2000), and its ring sits 2 um clear of it.
+RING_Y1 = -2000
+RING_Y2 = 4000
+
+
 def pair_ring(case, **options):
-    case.ring(-2000, -2000, 5500, 4000, **options)
+    case.ring(-2000, RING_Y1, 5500, RING_Y2, **options)
 
 
 # ------------------------------------------------------------------
@@ -228,6 +259,97 @@ def build():
     c.device("res_b", 2500, 0, cell=resistor)
     c.device("plate_a", 1000, 500, cell=plate)
     pair_ring(c)
+
+    # corner points
+    for layer in ("tap", "li1", "met1"):
+        c = case(f"corner_{layer}")
+        pair(c)
+        pair_ring(c, corner=(layer,))
+
+    c = case("kiss")
+    pair(c)
+    pair_ring(c, kiss=("tap", "li1", "met1"))
+
+    # contacts along the sides
+    for cut_name in ("licon", "mcon"):
+        c = case(f"no_{cut_name}_side")
+        pair(c)
+        pair_ring(c, drop=((cut_name, "right"),))
+
+    # One cut and all above it move up a grid step, which opens one gap
+    # of the space plus 5 nm.
+    def spread(cut_name, side, starts):
+        if side != "right":
+            return starts
+        half = len(starts) // 2
+        return starts[:half] + [start + GRID for start in starts[half:]]
+
+    for cut_name in ("licon", "mcon"):
+        c = case(f"{cut_name}_space_past")
+        pair(c)
+        pair_ring(c, contacts=lambda name, side, starts, cut_name=cut_name:
+                  spread(name, side, starts) if name == cut_name else starts)
+
+    # The end stretch of licon is tried at the bottom of the right side
+    # and that of mcon at its top, 0.48 um and 0.50 um from the corners.
+    def licon_end(offset):
+        def move(name, side, starts):
+            if name != "licon" or side != "right":
+                return starts
+            return [RING_Y1 + CORNER + CUTS["licon"][1] + offset] + starts[1:]
+        return move
+
+    def mcon_end(offset):
+        def move(name, side, starts):
+            if name != "mcon" or side != "right":
+                return starts
+            return starts[:-1] + [RING_Y2 - CORNER - CUTS["mcon"][1] - offset - CUT]
+        return move
+
+    for name, move in (("licon_end_limit", licon_end(0)), ("licon_end_past", licon_end(GRID)),
+                       ("mcon_end_limit", mcon_end(0)), ("mcon_end_past", mcon_end(GRID))):
+        c = case(name)
+        pair(c)
+        pair_ring(c, contacts=move)
+
+    # A device's own tap ring has tap, li1 and licon but no met1, and
+    # sits inside the guard ring as in the switch cells.
+    def device_ring(item):
+        item.ring(-700, -700, 4200, 2700, layers=("tap", "li1"), net=None)
+
+    for name, options in (("device_ring", {}),
+                          ("device_tap_gap", {"cut": ("tap",)}),
+                          ("device_li1_gap", {"cut": ("li1",)}),
+                          ("device_tap_corner", {"corner": ("tap",)}),
+                          ("device_no_licon", {"drop": (("licon", "right"),)})):
+        c = case(name)
+        pair(c)
+        device_ring(c)
+        pair_ring(c, **options)
+
+    # inner ring short of an mcon side, outer ring cut on met1
+    c = case("inner_no_mcon")
+    pair(c)
+    pair_ring(c, drop=(("mcon", "right"),))
+    c.ring(-5000, -5000, 8500, 7000, cut=("met1",))
+
+    # inner corner cut at 45 degrees on every layer
+    c = case("chamfer")
+    pair(c)
+    pair_ring(c)
+    for layer in (TAP, LI1, MET1):
+        corner = db.Polygon([db.Point(-2000, -2000), db.Point(-2000, -1500), db.Point(-1500, -2000)])
+        c.top.shapes(c.layout.layer(*layer)).insert(corner)
+
+    # tap, li1 and met1 plates over the pair, a ring without a hole
+    c = case("plate")
+    pair(c)
+    for layer in (TAP, LI1, MET1):
+        c.box(c.top, layer, -2500, -2500, 6000, 4500)
+    c.box(c.top, PSDM, -2625, -2625, 6125, 4625)
+    c.box(c.top, LICON, -2300, -2300, -2130, -2130)
+    c.box(c.top, MCON, -2300, -2300, -2130, -2130)
+    c.label(MET1, "VSS", -2250, 1000)
 
     return cases
 
