@@ -223,4 +223,4 @@ The output units must split evenly on both sides of the reference, so ratio time
 | `-width` | 0.40    | band width in um, at least 0.29 so that met1 holds mcon   |
 | `-well`  | ring    | n ring only: `ring` (band under the ring) or `fill`       |
 
-Nothing is placed inside the box, so the caller leaves the clearance to the devices it guards. The returned terminals `bottom`, `top`, `left` and `right` are the metal1 bands of the sides, and `bbox` includes the n-well. The ring cannot be seen by extraction, and `tools/guardring_check` checks it.
+Nothing is placed inside the box, so the caller leaves the clearance to the devices it guards. The returned terminals `bottom`, `top`, `left` and `right` are the metal1 bands of the sides, and `bbox` includes the n-well. The ring cannot be seen by extraction, and `tools/guardring_check` checks it. The check takes shapes that meet at a corner point only as unconnected, and it requires licon and mcon along every side, with no stretch without a cut longer than the cut spacing (licon 0.17 um, mcon 0.19 um) except at the two ends of a side, where the stretch from the inner corner may be 0.31 um longer.
