@@ -5,7 +5,7 @@ Design Review of the RCDD Feedback DAC
 1. Findings
 ===========
 
-The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and R13 to R18 from the review that followed the first sign-off runs of rc_core. P1 to P3 were found while the project built rc_core and the sizing script, P4 while it built rc_core again for revision 3, and P5 to P7 while it built the primitives of the library. Q1 to Q9 are defects of the first work on main, found in the review of that work, and Q10 was found by running ``make`` on a clean clone while they were mended. Each is covered by a test; Q4 says where the test passes on the code as it first landed.
+The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and R13 to R18 from the review that followed the first sign-off runs of rc_core. P1 to P3 were found while the project built rc_core and the sizing script, P4 while it built rc_core again for revision 3, and P5 to P7 while it built the primitives of the library. Q1 to Q9 are defects of the first work on main, found in the review of that work, and Q10 was found by running ``make`` on a clean clone while they were mended. S1 to S7 come from the review of main at 46d031b, which reran the rc_core figures with a second simulation, drew random faults against the guard-ring check and read the primitives as a designer would. Each of S1 to S7 has a test, a row or a recorded run that fails on 46d031b. Each is covered by a test; Q4 says where the test passes on the code as it first landed.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - Planted faults that crash a measure or pass, and figures that depend on inner nets.
      - medium
      - Window end reported when no crossing is found, units found by model name and W and L, figures from bench-side nodes.
-     - rc part: ``tests/rc.test`` rc-no-crossing, rc-start-no-crossing and rc-crossing-past-window return the window end when z does not cross; ``tests/units.test`` finds the units by model name and W and L and fails on a missing device, a garbled line, an include or library card and an unknown element or dot card, each with its line number (units-garbled, units-include, units-lib, units-unknown-element, units-unknown-dot). The rc driver now measures the width of Z, and ``tests/rc.test`` rc-no-rise, rc-no-fall, rc-no-reset and rc-fall-past-window cover a Z that never rises, never falls, was never reset or falls after the window. The faults cd_half, rd_open and rd_open_lvs of ``signoff/rcdd_dac.toml`` are caught by the rc row (-51.9 % and +278 % at ff) and by LVS in the sign-off run of 2026-12-22. The pulse and jitter parts are not built.
+     - rc part: ``tests/rc.test`` rc-no-crossing, rc-start-no-crossing and rc-crossing-past-window return the window end when z does not cross; ``tests/units.test`` finds the units by model name and W and L and fails on a missing device, a garbled line, an include or library card and an unknown element or dot card, each with its line number (units-garbled, units-include, units-lib, units-unknown-element, units-unknown-dot). The rc driver now measures the width of Z, and ``tests/rc.test`` rc-no-rise, rc-no-fall, rc-no-reset and rc-fall-past-window cover a Z that never rises, never falls, was never reset or falls after the window. The faults cd_half, rd_open and rd_open_lvs of ``signoff/rcdd_dac.toml`` are caught by the rc row (-51.4 % and +278 % at ff at attempt 6) and by LVS in the sign-off run of 2026-12-22. The pulse and jitter parts are not built.
    * - R10
      - CI steps scaled to 2 cores take about 127 minutes.
      - medium
@@ -84,8 +84,8 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
    * - R14
      - Node x of the extracted rc_core carries 66 fF besides C_d, and the discharge runs 6 to 7 % long.
      - high
-     - The S1 dummy is cut to two fingers of 1.6 um. C_z, two MiM units of 4.0 um reset to VSS by S4 in phase I, cancels the rest by charge sharing. The rc row is tightened to +-1.5 %.
-     - The rc row of ``signoff/rcdd_dac.toml``: -0.02 % at tt, +0.24 % at ss and -0.34 % at ff in the sign-off run of 2026-12-22, after four recorded attempts (rc_core report, section 3). ``tclsh benches/studies/x_load.tcl`` gives 62.4 fF on x besides C_d by element (section 2). ``tests/rc.test`` rc-driver-hand-width checks the driver within 0.5 % of a hand calculation on a netlist with ideal switches. On the extracted cell the hand time constant is within 0.07 % of a fit of the simulated x (section 5).
+     - The S1 dummy is cut to two fingers of 1.6 um. C_z, two MiM units of 3.8 um reset to VSS by S4 in phase I, cancels the rest by charge sharing. The rc row is tightened to +-1.5 %.
+     - The rc row of ``signoff/rcdd_dac.toml``: +0.38 % at tt, +0.64 % at ss and +0.07 % at ff in the sign-off run of 2026-12-22 at attempt 6, and -0.20 %, +0.04 % and -0.47 % with the S1D double count removed by ``make tied`` (S1, rc_core report, section 3). ``tclsh benches/studies/x_load.tcl`` gives 56.7 fF on x besides C_d by element on the corrected netlist (section 2). ``tests/rc.test`` rc-driver-hand-width checks the driver within 0.5 % of a hand calculation on a netlist with ideal switches. On the corrected netlist of attempt 6 the hand time constant is within 0.14 % of a fit of the simulated x (section 5).
    * - R15
      - An RC-loaded delay cell spreads by 2.05 from ff to ss, more than R_d C_d, so T_d of 4.0 ns gives beta near 0.88 at ss.
      - high
@@ -95,7 +95,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - C_z was tuned on the time from the S2 release to the fall of z, while the ZCD sees the width of z above VREF2, which is shorter by the lag of z behind S3 at its rise.
      - high
      - The rc figure is the width of z above VREF2 from its rising to its falling crossing. S3 stays at 1 um, so the lags at both crossings nearly cancel.
-     - The rc row (R14). ``tests/rc.test`` rc-width, rc-width-slow-rise and rc-rise-at-gate-edge. The rc testbench at the two crossings of transistors against passives gives +1.83 % at ss_fastpass and -1.36 % at ff_slowpass (rc_core report, section 4). The miss at ss_fastpass stands in ``signoff/pending`` under ``unbuilt:study:crossings``.
+     - The rc row (R14). ``tests/rc.test`` rc-width, rc-width-slow-rise and rc-rise-at-gate-edge. The rc testbench at the two crossings of transistors against passives gives +1.445 % at ss_fastpass and -1.374 % at ff_slowpass on the corrected netlist of attempt 6 (rc_core report, section 4), inside the row. The rest of the crossing study stands in ``signoff/pending`` under ``unbuilt:study:crossings``.
    * - R17
      - Offset storage in phase I conflicts with z held at VSS by S4.
      - high
@@ -134,8 +134,8 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
    * - P4
      - In the extracted rc_core the two S1D fingers carry 5.54 um2 of junction, 4.78 um2 of it on one finger, while the same two fingers extracted alone with source and drain joined carry 1.52 um2. About 8 fF of the load on x may therefore be an effect of this layout or of its extraction that silicon would not show.
      - medium
-     - None yet, the cause has not been found. C_z is trimmed on the extracted figure, so without that load the width would move by about -0.7 %, still inside the rc row.
-     - rc_core report, section 2. Not covered by a test.
+     - The cause is Magic's extraction of a device whose source and drain are on one net (S1). The S1D fingers are drawn with 1.52 um2 of junction, and C_z is trimmed on that load.
+     - As for S1.
    * - P5
      - The drawn delay cell prim_dly_rd is 10.8 % slower than the sizing script's schematic cell at tt, 9.7 % at ss and 12.2 % at ff, from about 5.5 fF of wiring on OUT and 5.3 fF of wiring and drain junction on the inverter output. Six drawn stages give about 1.64 ns at ff, so alpha at ff is about 0.174 and beta at ss about 0.862, past the beta row.
      - high
@@ -201,3 +201,38 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - medium
      - The Makefile exports PDK_ROOT.
      - ``tests/layout_build.test`` layout-build-pdk-root-default, which fails on the Makefile without the export.
+   * - S1
+     - In the extracted rc_core one S1D finger carries as=4.78 um2 and ps=34.06 um, the diffusion totals of X in the ``.ext`` file, on top of the per-terminal areas that S1, S1D and S3 already carry. The double count is 4.02 um2, or 5.7 fF on X, and C_z was trimmed against it. With it removed, the rc figure of 46d031b is -0.60 % at tt, -0.35 % at ss and -0.88 % at ff, and -1.76 % at ff_slowpass, outside the row.
+     - high
+     - The cause was confirmed from the ``.ext`` file and the layout. Each S1D finger has source and drain on X, Magic gives one terminal zero length and area, and ext2spice writes the node totals onto it (Magic issue "Unexpected extraction"). The shorted dummy is kept, because without it the spread from ss to ff grows from 0.51 % to 1.65 % and C_z shrinks to about 1.2 um units, which leaves nothing to trim when the ZCD input capacitors load Z. A dummy with a floating source was run and moved the figure by -0.7 % through its forward-biased junction. The extraction fault is the ``tool:`` row ``rcdd_dac:pex:rc_core``, ``make tied`` holds the rc row on a corrected copy, and C_z was trimmed to two units of 3.8 um on the corrected load (attempts 5 and 6). The sizing script takes 56.7 fF on X and 70.4 fF on Z.
+     - ``make tied`` in ``make test``: -0.20 % at tt, +0.04 % at ss and -0.47 % at ff corrected, +0.38 %, +0.64 % and +0.07 % as extracted, in the run of 2026-12-22 (rc_core report, sections 2 and 3). ``tests/tied.test`` (17 tests, among them the net total on either terminal and either finger, a value just below and at the rest of the net, and garbled inputs). The crossing study on the corrected netlist of 46d031b gives -1.761 % at ff_slowpass, and on attempt 6 +1.445 % and -1.374 % (section 4). The survey of the primitives found the same double count on the dummies of the pairs and the mirrors, whose bodies share the net, so no figure moves (primitives report, section 2.4).
+   * - S2
+     - The extraction is made once, so about 41 fF of wiring on X and Z keeps its typical value at ss and ff while the MiM units move by +15 % and -14 %.
+     - medium
+     - A study row at ss and ff scales every extracted wiring capacitor by the MiM factor of the corner (1.1534 and 0.8599). No case is outside the row.
+     - ``tclsh benches/studies/rc_crossings.tcl`` of 2026-12-22 on the corrected netlist of attempt 6: +0.473 % at ss and -1.017 % at ff (rc_core report, section 4); on the corrected netlist of 46d031b the same rows give +0.08 % and -1.43 %. ``tests/crossings.test`` 3.1 to 3.5 check the scaling. The study runs outside CI.
+   * - S3
+     - The quantizer pair rows were taken at a bias no tail can supply. With the ideal 100 uA tail the common source of prim_cc_quant with A at 0.7 V sits 0.013 V above VDD at tt and 0.123 V above it at ss, and with A at 0.5 V at ss only 0.075 V below VDD. The offset rows passed at these points.
+     - medium
+     - The offset bench prints the drop from VDD to the common source at every input level, and rows ask for the 0.5 V at which the tail mirror prim_cm_tail is signed off. The ZCD pair meets it (0.524 V at ss). The quantizer pair misses at every level and corner, and its input range or pair is revisited with the quantizer.
+     - The rows pair_zcd_tail_drop, pair_quant_tail_drop, pair_quant_tail_drop_low and pair_quant_tail_drop_high of ``signoff/primitives.toml``, with the three quantizer rows listed in ``signoff/pending`` (primitives report, section 2.1), and ``tests/pair.test`` pair-4.2 and 4.3.
+   * - S4
+     - ``cc_pair_draw`` put DA on the outer metal3 track and DB on the inner one, so every DA riser was 0.63 um longer and crossed the DB track. Extracted, DA carried 3.23 fF against 2.91 fF for DB in prim_cc_zcd and 10.66 fF against 10.12 fF in prim_cc_quant, and DA to GA coupling was 0.51 fF against 0.245 fF for DB to GB.
+     - medium
+     - DA runs on a metal3 track above the row and DB on one below, each inside a source track that every source stripe reaches, so the wiring below the row mirrors the wiring above with A and B exchanged. Extracted, the drains differ by at most 0.18 % and the couplings by at most 0.29 %.
+     - The rows pair_zcd_drain_cap_balance, pair_zcd_gate_coupling_balance, pair_quant_drain_cap_balance and pair_quant_gate_coupling_balance of ``signoff/primitives.toml`` (+-3 %). On the layout of 46d031b the ZCD rows and the quantizer coupling row fail at every corner, and the quantizer drain row fails at ff only (3.002 %). ``tests/pair.test`` pair-1.8 to 1.11, 6.1 to 6.4 and 7.1.
+   * - S5
+     - The sink's output resistance had no second calculation, so 0.02 in place of 0.01 in the sink_rout line of the mirror bench doubled the figure to 10.17 Mohm while all 13 tests of ``tests/mirror.test`` passed.
+     - medium
+     - The mirror test compares the sink's output resistance at tt with ((g_mc + g_mbc) r_oc r_om + r_oc + r_om) / 4 from the ngspice operating point, 4.921 Mohm by hand against 5.085 Mohm (1.033), accepted within 0.8 to 1.25 as for the tail.
+     - ``tests/mirror.test`` mirror-rout-hand-sink, which fails on a copy of the bench with 0.02 in the sink line, and mirror-rout-hand-sink-step, mirror-rout-hand-tail-step, mirror-rout-band, mirror-rout-band-garbled, mirror-rout-hand-missing and mirror-bench-edit-missing (primitives report, sections 2.2 and 3).
+   * - S6
+     - The guard-ring check merged shapes that touch at one corner point, so a ring whose arms meet at one point passed on tap, li1 or met1, and it passed a side without licon or mcon. A fixed-seed draw of 116 ring faults on the four ringed cells left 19 uncaught. Around a device's own tap ring (prim_gr_p, prim_gr_n) a tap or li1 gap was reported as open on met1.
+     - high
+     - Merges keep shapes that touch at a corner apart. Every side of the tap ring must carry licon and mcon, with no stretch without a cut longer than licon.space (0.17 um) or mcon.space (0.19 um), and guardring.corner_gap (0.31 um) more at the ends of a side, taken from the rule table of the library. Closed rings that overlap form stacks, and when none is whole the stack with the most layers, and of two such the outer one, gives the message. A ring cut on all three layers beside a device's own ring is still reported with the layers that have no closed ring anywhere, which can name met1 alone.
+     - ``tests/guardring.test`` guardring-corner-tap, -corner-li1, -corner-met1, -kiss, -no-licon-side, -no-mcon-side, -licon-space-past, -mcon-space-past, -licon-end-past, -mcon-end-past, -device-tap-gap, -device-li1-gap, -device-tap-corner, -device-no-licon and -inner-no-mcon, which fail on the check at 46d031b, with -licon-end-limit, -mcon-end-limit, -device-ring and the rule table tests. ``make rings`` passes on the four drawn cells, whose cut gaps sit exactly at the spacing.
+   * - S7
+     - The sizing script printed the ZCD headroom at ss_cold as FAIL (margin -0.168 V) and the targets charge_error of cd_half and pulse_end_beta of rd_open were missing from ``signoff/pending``.
+     - medium
+     - The three items are listed as ``unbuilt:check:zcd_headroom_ss_cold``, ``unbuilt:fault:cd_half_charge_error`` and ``unbuilt:fault:rd_open_pulse_end_beta``, and the row of zcd_inputs_swapped names all three of its targets.
+     - ``tests/pending.test`` pending-1.5 (every FAIL line of the sizing script stands in the list with its table and condition) and pending-2.5 (every target of the fault table of the plan has a fault entry or a row), which both fail on the list of 46d031b, with eight tests of the two checks.

@@ -40,12 +40,12 @@ Both pairs and both guard ring cells carry a ring list in ``layout/rings/``, and
 2. Characterisation
 ===================
 
-Every figure of this section comes from ``signoff run signoff/primitives.toml`` of 2026-12-22 on the extracted cells, at the three corners of the locked limits file (tt at 1.80 V and 27 C, ss at 1.62 V and 85 C with high passives, ff at 1.98 V and -40 C with low passives). That run ended in SIGNOFF PASS.
+Every figure of this section comes from ``signoff run signoff/primitives.toml`` of 2026-12-22 on the extracted cells, at the three corners of the locked limits file (tt at 1.80 V and 27 C, ss at 1.62 V and 85 C with high passives, ff at 1.98 V and -40 C with low passives). That run ended in SIGNOFF OPEN, because the three tail drop rows of the quantizer pair (section 2.1) are not met and stand in ``signoff/pending``.
 
 2.1 Input pairs
 ---------------
 
-The figures of this section come from ``signoff run signoff/primitives.toml`` of 2026-12-22 on the pairs with mirrored drain tracks (DA above the row, DB below it). That run ended in SIGNOFF OPEN, with the three quantizer tail drop rows listed in ``signoff/pending`` for that run only.
+The figures of this section come from ``signoff run signoff/primitives.toml`` of 2026-12-22 on the pairs with mirrored drain tracks (DA above the row, DB below it). That run ended in SIGNOFF OPEN, with the three quantizer tail drop rows listed in ``signoff/pending``.
 
 The offset bench ``benches/prim_pair.sp`` feeds each pair from an ideal tail, holds both drains at 0.4 V and moves input B with a high-gain loop until the drain currents are equal, so the offset is V(B) - V(A). The ZCD pair runs at 25 uA a side with A at VREF2 (0.2 V), and the quantizer pair at 50 uA a side with A at 0.5 V, 0.3 V and 0.7 V. The rows take 40 mismatch samples at each corner, and the 3 sigma row bounds the mean plus and minus 3 sigma. The results are given in the following table.
 
@@ -303,7 +303,7 @@ Magic extracts a device whose source and drain are on one net with one terminal 
 
 In the flat extraction the written figures are the node totals of the diffusion class of the device, so the excess there equals the sum of the per-terminal areas in every row. The pairs are simulated on the netlist of the resistance extraction, which splits S into many nodes and gives every tied terminal no area at all. There the double count is absent, and the real share of 0.895 um2 on the ZCD pair and 4.35 um2 on the quantizer pair is missing instead. The mirrors and rc_core are simulated on the flat extraction and carry the excess. The delay cells prim_dly_rd and prim_dly_alt contain no transistor with both terminals on one net, and neither does any other primitive. The shorted dummy resistor and MiM units of the delay cells and of the resistor and MiM arrays carry no area or perimeter parameter, so they cannot carry the excess.
 
-In every primitive the body of the tied device is on the same net as its source and drain, so the junction that carries the excess has both ends on one node and adds no capacitance. An ngspice AC run at 1 MHz of one device of each row, with the written area against the real share, moved the node capacitance by less than 1e-10 fF at tt, ss and ff. The double count therefore moves no figure of the primitives, neither the offset and output resistance rows nor a dynamic figure. The same run on the S1D finger of rc_core, with X at 0.4 V and its body on VSS, gives 1.11 fF per um2 and 0.037 fF per um of nfet junction at tt and 5.5 fF of excess on X (6.5 fF at ss and 4.5 fF at ff), which moves the rc pulse width. That AC deck was a scratch run and is not committed.
+In every primitive the body of the tied device is on the same net as its source and drain, so the junction that carries the excess has both ends on one node and adds no capacitance. An ngspice AC run at 1 MHz of one device of each row, with the written area against the real share, moved the node capacitance by less than 1e-10 fF at tt, ss and ff. The double count therefore moves no figure of the primitives, neither the offset and output resistance rows nor a dynamic figure. The same run on the S1D finger of rc_core, with X at 0.4 V and its body on VSS, gives 1.11 fF per um2 and 0.037 fF per um of nfet junction at tt and 5.5 fF of excess on X (6.5 fF at ss and 4.5 fF at ff), which moves the rc pulse width. ``make tied`` removes that excess from a copy of the extracted rc_core and holds the rc row on it (rc_core report, section 2). The AC deck of this paragraph was a scratch run and is not committed.
 
 3. Second Calculations
 ======================
@@ -322,9 +322,13 @@ Each kind of figure above is compared once with a hand calculation or a second s
      - 9.76 mV for the ZCD pair and 2.39 mV for the quantizer pair, accepted within 0.75 to 1.25 of the samples
      - ``tests/pair.test`` pair-5.1, pair-5.2
    * - mirror output resistance
-     - ((g_m + g_mb) r_oc r_om + r_oc + r_om) from the operating point of the tail schematic at tt, against the 10 mV step
-     - 6.975 Mohm by hand against 7.224 Mohm simulated (1.036), accepted within 0.8 to 1.25
-     - ``tests/mirror.test`` mirror-rout-hand
+     - ((g_m + g_mb) r_oc r_om + r_oc + r_om) from the operating point of the tail and sink schematics at tt, with 20 and 4 output fingers, against the 10 mV step
+     - 6.975 Mohm by hand against 7.224 Mohm for the tail (1.036), 4.921 Mohm against 5.085 Mohm for the sink (1.033), accepted within 0.8 to 1.25
+     - ``tests/mirror.test`` mirror-rout-hand, mirror-rout-hand-sink
+   * - pair drain capacitance and coupling
+     - the capacitance bench run on the wiring of the redrawn pairs without devices, against a hand sum of the extracted capacitors
+     - equal to four digits (3.2324 fF on DA of the ZCD pair, 10.4619 fF on DA of the quantizer pair), accepted within 1 %
+     - ``tests/pair.test`` pair-7.1
    * - delay cell delay
      - 0.69 R C of one R_d and one C_d unit from ngspice plus the inverter chain delay without R and C, against the sizing script's cell at tt
      - 254.9 ps by hand against 349.0 ps simulated (1.369), accepted within 1.0 to 1.6, because the hand sum leaves out the driver resistance and the slow input of the detector

@@ -75,12 +75,6 @@ proc crossings::scale_wiring {text factor} {
     return [join $lines \n]
 }
 
-proc crossings::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc crossings::main {root} {
     variable table
     set signoff_dir [file join $root build signoff rcdd_dac]
@@ -90,7 +84,7 @@ proc crossings::main {root} {
     lassign [tied::correct [read_text $extracted] $extracted] text changes
     file mkdir $out_dir
     set netlist [file join $out_dir rc_core.spice]
-    write_text $netlist $text
+    tied::write_text $netlist $text
     foreach change $changes {
         puts [format "corrected %s on %s, %s from %.4g to %.4g" [dict get $change device] \
             [dict get $change net] [dict get $change key] [dict get $change from] [dict get $change to]]
@@ -108,9 +102,9 @@ proc crossings::main {root} {
         file mkdir $folder
         set header [file join $folder header.spice]
         if {$passives eq "-"} {
-            write_text $header $locked
+            tied::write_text $header $locked
         } else {
-            write_text $header [header $locked $passives $temp $vdd]
+            tied::write_text $header [header $locked $passives $temp $vdd]
         }
 
         set factor 1.0
@@ -119,7 +113,7 @@ proc crossings::main {root} {
             set plain [tied::rc_run $root $netlist $header [file join $folder plain]]
             set factor [expr {[dict get $plain c_unit_ff] / [dict get $tt c_unit_ff]}]
             set deck_netlist [file join $folder rc_core.spice]
-            write_text $deck_netlist [scale_wiring $text $factor]
+            tied::write_text $deck_netlist [scale_wiring $text $factor]
         }
         set figures [tied::rc_run $root $deck_netlist $header [file join $folder run]]
         puts [format "%-12s %4s %-5s %5s %5s %7.4f  %10.4f %10.4f %+10.3f" $name $from $passives \

@@ -6,20 +6,20 @@ dinpulse-layoutkit is a library of parameterised Magic Tcl layout primitives for
 
 The following table lists the cells of the DAC and where each one stands.
 
-| Cell       | Schematic | Layout | Sign-off                                     |
-|------------|-----------|--------|----------------------------------------------|
-| rc_core    | yes       | yes    | drc, lvs, pex pass; rc row met at tt, ss, ff |
-| zcd        | no        | no     | listed in `signoff/pending`                  |
-| clkgen     | no        | no     | listed in `signoff/pending`                  |
-| fbswitch   | no        | no     | listed in `signoff/pending`                  |
-| rcdd_dac   | no        | no     | listed in `signoff/pending`                  |
-| quantizer  | no        | no     | listed in `signoff/pending`                  |
+| Cell      | Schematic | Layout | Sign-off                                                              |
+|-----------|-----------|--------|-----------------------------------------------------------------------|
+| rc_core   | yes       | yes    | drc, lvs, pex pass; rc row met at tt, ss, ff; extraction fault listed |
+| zcd       | no        | no     | listed in `signoff/pending`                                           |
+| clkgen    | no        | no     | listed in `signoff/pending`                                           |
+| fbswitch  | no        | no     | listed in `signoff/pending`                                           |
+| rcdd_dac  | no        | no     | listed in `signoff/pending`                                           |
+| quantizer | no        | no     | listed in `signoff/pending`                                           |
 
-The seven primitives of the library are signed off in `signoff/primitives.toml` at two parameter points each, with the characterisation rows of the switches, the input pair, the cascode mirror and the delay cell met at tt, ss and ff. Their figures are in `doc/primitives.rst`.
+The seven primitives of the library are checked in `signoff/primitives.toml` at two parameter points each. The characterisation rows of the switches, the cascode mirror, the delay cell and the offset and balance rows of the input pairs are met at tt, ss and ff. The quantizer pair misses its three tail drop rows (the drop from VDD to its common source is below the 0.5 V that the cascode tail needs), so that run ends in SIGNOFF OPEN with the rows in `signoff/pending`. The figures are in `doc/primitives.rst`.
 
 Every open item of the specification is a row of `signoff/pending`, which CI prints.
 
-The operating point comes from `make sizing` of 2026-12-22. T_d is 3.595 ns and R_d C_d is 5.188 ns at tt, with one R_d unit of 5225.9 ohm (W 1.41 um, L 3.505 um) and 16 C_d units of 62.050 fF, both from ngspice runs of one unit with the kit models. ngspice applies no tc1 or tc2 to the res_xhigh_po body, so the simulated R_d is flat over temperature and R_d C_d at ss is 1.323 of tt. The sizing script prints the model-intended factor beside it. The rc row, the width of Z above VREF2 against eq. (1), is -0.02 % at tt, +0.24 % at ss and -0.34 % at ff in `signoff run signoff/rcdd_dac.toml` of 2026-12-22. The attempts, the load on X by element and the crossing runs are in `doc/rc_core.rst`.
+The operating point comes from `make sizing` of 2026-12-22. T_d is 3.595 ns and R_d C_d is 5.188 ns at tt, with one R_d unit of 5225.9 ohm (W 1.41 um, L 3.505 um) and 16 C_d units of 62.050 fF, both from ngspice runs of one unit with the kit models. ngspice applies no tc1 or tc2 to the res_xhigh_po body, so the simulated R_d is flat over temperature and R_d C_d at ss is 1.323 of tt. The sizing script prints the model-intended factor beside it. The rc row, the width of Z above VREF2 against eq. (1), is +0.38 % at tt, +0.64 % at ss and +0.07 % at ff in `signoff run signoff/rcdd_dac.toml` of 2026-12-22. Magic counts the junction of the S1D dummy on X twice in that extraction, and with the double count removed by `make tied` the figures are -0.20 %, +0.04 % and -0.47 %, which is what C_z is trimmed on. The attempts, the load on X by element and the crossing runs are in `doc/rc_core.rst`.
 
 ## 2. Tools
 
@@ -42,13 +42,13 @@ The sky130A PDK is read from `$PDK_ROOT` (default `/opt/pdk`). `signoff run sign
 
 `make` runs the sizing script, builds every layout into `build/` and runs the rc testbench at tt through `benches/sim_tt.tcl`, which prints the figures and each row as met or missed. A missed row is reported as a miss and `make` still exits 0, because the row stands in `signoff/pending`. A run that gives no figure, a layout script that fails in Magic and a sign-off error make it exit non-zero.
 
-`make test` runs the project's own tests (`tclsh tests/all.tcl`), the guard ring check of every cell with a ring list (`make rings`) and `signoff run` for every configuration (`signoff/primitives.toml` and `signoff/rcdd_dac.toml`). `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending`, prints the verdict of each configuration on a line of its own and closes with the count of the project's own tests that passed and failed. A configuration that ends neither in PASS nor in OPEN, or a `make test` that fails, adds a failure to that count.
+`make test` runs the project's own tests (`tclsh tests/all.tcl`), the guard ring check of every cell with a ring list (`make rings`), `signoff run` for every configuration (`signoff/primitives.toml` and `signoff/rcdd_dac.toml`) and `make tied`. Magic 8.3.629 writes the whole diffusion of a net onto one terminal of a transistor whose source and drain are both on that net (the S1D dummy of rc_core on X), so `make tied` (`benches/rc_tied.tcl`) removes that double count from a copy of the extracted rc_core of the last sign-off run, runs the rc testbench on it at tt, ss and ff, prints both figures and fails when the corrected one is outside the rc row. The fault stands in `signoff/pending` as a `tool:` row. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending`, prints the verdict of each configuration on a line of its own and closes with the count of the project's own tests that passed and failed. A configuration that ends neither in PASS nor in OPEN, or a `make test` that fails, adds a failure to that count.
 
 When the locked specification changes, the copy in the project is renewed by hand with `rsync -rl --exclude pending ../shared/lock/ .` and committed. CI never copies it, because `signoff run` compares the committed copy with the lock.
 
-`tools/guardring_check GDS CELL LIST` is the project's own check of guard rings, which extraction cannot see. The list, one per cell in `layout/rings/CELL.rings`, holds one protected group a line as `GROUP RING NET DEVICES...`, where RING is `p` (p+ tap in the substrate) or `n` (n+ tap in n-well) and DEVICES are glob patterns on the instance names of the generator devices. A group passes when its gates lie inside a ring that is closed on tap, li1 and met1, joined by licon and mcon, and on the labelled net NET. The check prints a line for each group and exits non-zero on a failed group or on any input it cannot read. The faults guard_ring_open and guard_ring_missing of `signoff/primitives.toml` cut and remove the ring of prim_cc_zcd and must be caught by it.
+`tools/guardring_check GDS CELL LIST` is the project's own check of guard rings, which extraction cannot see. The list, one per cell in `layout/rings/CELL.rings`, holds one protected group a line as `GROUP RING NET DEVICES...`, where RING is `p` (p+ tap in the substrate) or `n` (n+ tap in n-well) and DEVICES are glob patterns on the instance names of the generator devices. A group passes when its gates lie inside a ring that is closed on tap, li1 and met1, joined by licon and mcon along every side as section 6.7 gives, and on the labelled net NET. An optional fourth argument names the rule table (default `lib/rules_sky130.tcl`). The check prints a line for each group and exits non-zero on a failed group or on any input it cannot read. The faults guard_ring_open and guard_ring_missing of `signoff/primitives.toml` cut and remove the ring of prim_cc_zcd and must be caught by it.
 
-The plan studies run outside CI with `tclsh benches/studies/run_studies.tcl` after `make sizing`. Two studies read the extracted rc_core of a sign-off run of rcdd_dac. `tclsh benches/studies/x_load.tcl --netlist FILE --header FILE --out DIR` splits the load on X and Z by element, and `tclsh benches/studies/rc_crossings.tcl` runs the rc testbench at the two crossings of transistors against passives.
+The plan studies run outside CI with `tclsh benches/studies/run_studies.tcl` after `make sizing`. Two studies read the extracted rc_core of a sign-off run of rcdd_dac. `tclsh benches/studies/x_load.tcl --netlist FILE --header FILE --out DIR` splits the load on X and Z by element, and `tclsh benches/studies/rc_crossings.tcl` runs the rc testbench, with the tied-junction double count removed, at the two crossings of transistors against passives and at ss and ff with the extracted wiring scaled by the MiM factor of the corner.
 
 ## 4. Layout of the repository
 
