@@ -21,16 +21,6 @@ namespace eval crossings {
     }
 }
 
-proc crossings::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path, run signoff run signoff/rcdd_dac.toml first"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Header of a locked corner with its passive files swapped
 proc crossings::header {text passives temp vdd} {
     set swapped 0
@@ -81,7 +71,7 @@ proc crossings::main {root} {
     set out_dir     [file join $root build studies crossings]
 
     set extracted [file join $signoff_dir netlists rc_core.spice]
-    lassign [tied::correct [read_text $extracted] $extracted] text changes
+    lassign [tied::correct [tied::read_text $extracted] $extracted] text changes
     file mkdir $out_dir
     set netlist [file join $out_dir rc_core.spice]
     tied::write_text $netlist $text
@@ -96,7 +86,7 @@ proc crossings::main {root} {
     puts [format "%-12s %4s %-5s %5s %5s %7s  %10s %10s %10s" \
         crossing fet res,cap temp vdd wiring td_ns expected_ns error_pct]
     foreach {name from passives temp vdd wiring} $table {
-        set locked [read_text [file join $signoff_dir spec rc $from header.spice]]
+        set locked [tied::read_text [file join $signoff_dir spec rc $from header.spice]]
         set folder [file join $out_dir $name]
         file delete -force $folder
         file mkdir $folder
