@@ -256,6 +256,17 @@ proc rc::unit_cards {rd cd} {
     return [list $elements $control]
 }
 
+# R_d and C_d units of the parsed cell, found by model, W and L
+proc rc::drawn_units {parsed sizing} {
+    variable cell
+    variable cd_model
+    set rd [units::summary $parsed $cell R_d [dict get $sizing rd_model] \
+        [dict get $sizing rd_unit_w_um] [dict get $sizing rd_unit_l_um]]
+    set cd [units::summary $parsed $cell C_d $cd_model \
+        [dict get $sizing cd_unit_w_um] [dict get $sizing cd_unit_l_um]]
+    return [list $rd $cd]
+}
+
 proc rc::unit_values {folder header rd cd} {
     lassign [unit_cards $rd $cd] elements control
     set deck [join [list "* rc_core unit values" ".include $header" {*}$elements \
@@ -336,7 +347,6 @@ proc rc::expected_ns {sizing r_ohm c_ff} {
 
 proc rc::main {} {
     variable cell
-    variable cd_model
 
     set header  [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -346,10 +356,7 @@ proc rc::main {} {
 
     # units as drawn
     set parsed [units::read_file $netlist]
-    set rd [units::summary $parsed $cell R_d [dict get $sizing rd_model] \
-        [dict get $sizing rd_unit_w_um] [dict get $sizing rd_unit_l_um]]
-    set cd [units::summary $parsed $cell C_d $cd_model \
-        [dict get $sizing cd_unit_w_um] [dict get $sizing cd_unit_l_um]]
+    lassign [drawn_units $parsed $sizing] rd cd
     set ports [units::ports $parsed $cell]
 
     # unit values at this corner

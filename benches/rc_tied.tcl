@@ -87,6 +87,11 @@ proc tied::changes {devices source} {
     return $result
 }
 
+proc tied::describe {change} {
+    format "%s on %s, %s from %.4g to %.4g" [dict get $change device] [dict get $change net] \
+        [dict get $change key] [dict get $change from] [dict get $change to]
+}
+
 # Returns the corrected text and the list of changes. Only transistors
 # inside subcircuits are read, as Magic writes them.
 proc tied::correct {text {source netlist}} {
@@ -147,6 +152,33 @@ proc tied::row_limits {text row} {
     error "no row named $row"
 }
 
+# Figures of a row at each corner from the values table of a sign-off run
+proc tied::signoff_figures {text row corners} {
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "the values table does not start with its header line"
+    }
+    set figures [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "unparsed line of the values table: $line"
+        }
+        lassign $fields name where value
+        if {$name ne $row} continue
+        if {![string is double -strict $value]} {
+            error "row $row at $where is not a number: $value"
+        }
+        dict set figures $where $value
+    }
+    foreach corner $corners {
+        if {![dict exists $figures $corner]} {
+            error "the values table has no row $row at $corner"
+        }
+    }
+    return $figures
+}
+
 proc tied::status {figure low high} {
     return [expr {$figure >= $low && $figure <= $high ? "met" : "missed"}]
 }
@@ -189,6 +221,7 @@ proc tied::main {root} {
     set out_dir     [file join $root build tied]
     set extracted   [file join $signoff_dir netlists rc_core.spice]
     lassign [row_limits [read_text [file join $root signoff rcdd_dac.toml]] rc] low high
+    set extracted_figures [signoff_figures [read_text [file join $signoff_dir spec values.csv]] rc $corners]
 
     lassign [correct [read_text $extracted] $extracted] text changes
     file mkdir $out_dir
@@ -198,17 +231,14 @@ proc tied::main {root} {
         puts "tied: no tied-terminal junction is counted twice in $extracted"
     }
     foreach change $changes {
-        puts [format "tied: %s on %s, %s from %.4g to %.4g" [dict get $change device] \
-            [dict get $change net] [dict get $change key] [dict get $change from] [dict get $change to]]
+        puts "tied: [describe $change]"
     }
 
-    puts [format "%-6s %12s %12s  %s" corner extracted_pct corrected_pct row]
+    puts [format "%-6s %12s %12s  %s" corner signoff_pct corrected_pct row]
     set failed 0
     foreach corner $corners {
         set header [file join $signoff_dir spec rc $corner header.spice]
-        read_text $header
-        set as_extracted [dict get [rc_run $root $extracted $header \
-            [file join $out_dir $corner extracted]] td_error_pct]
+        set as_extracted [dict get $extracted_figures $corner]
         set figure [dict get [rc_run $root $corrected $header \
             [file join $out_dir $corner corrected]] td_error_pct]
         set status [status $figure $low $high]

@@ -54,27 +54,37 @@ test crossings-1.5 {a header already at the asked passives fails} -body {
 # wiring
 # ------------------------------------------------------------------
 
-set wired "X1 X CLK1B X VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15\nCw1 X VSS 2.9e-14\ncw2 Z VSS 5f"
+set wired [join {
+    ".subckt wired X Z VSS"
+    "X1 X CLK1B X VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15"
+    "Cw1 X VSS 2.9e-14"
+    "cw2 Z VSS 5f"
+    ".ends wired"
+} \n]
 
 test crossings-3.1 {every capacitor is scaled and the devices are kept} -body {
-    split [crossings::scale_wiring $wired 1.15] \n
+    lrange [split [crossings::scale_wiring $wired 1.15] \n] 1 3
 } -result {{X1 X CLK1B X VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15} {Cw1 X VSS 3.335e-14} {cw2 Z VSS 5.75e-15}}
 
 test crossings-3.2 {a factor below one scales down} -body {
-    lindex [split [crossings::scale_wiring $wired 0.86] \n] 1
+    lindex [split [crossings::scale_wiring $wired 0.86] \n] 2
 } -result {Cw1 X VSS 2.494e-14}
 
 test crossings-3.3 {a netlist without a capacitor fails} -body {
-    crossings::scale_wiring [lindex [split $wired \n] 0] 1.15
+    crossings::scale_wiring [join [lreplace [split $wired \n] 2 3] \n] 1.15
 } -returnCodes error -result {the netlist has no wiring capacitor to scale}
 
 test crossings-3.4 {a capacitor line with a parameter fails} -body {
-    crossings::scale_wiring "Cw1 X VSS 2.9e-14 m=2" 1.15
-} -returnCodes error -result {capacitor line is not name, two nets and a value: Cw1 X VSS 2.9e-14 m=2}
+    crossings::scale_wiring [string map {{5f} {5f m=2}} $wired] 1.15
+} -returnCodes error -result {units: netlist line 4: capacitor line is not name, two nets and a value: cw2 Z VSS 5f m=2}
 
 test crossings-3.5 {a capacitor value that is not a number fails} -body {
-    crossings::scale_wiring "Cw1 X VSS big" 1.15
-} -returnCodes error -result {units: capacitor Cw1: 'big' is not a number}
+    crossings::scale_wiring [string map {2.9e-14 big} $wired] 1.15
+} -returnCodes error -result {units: netlist line 3: 'big' is not a number}
+
+test crossings-3.6 {a capacitor continued on the next line fails} -body {
+    crossings::scale_wiring [string map {{Cw1 X VSS 2.9e-14} "Cw1 X VSS\n+ 2.9e-14"} $wired] 1.15
+} -returnCodes error -result {netlist line 3: capacitor is continued on the next line}
 
 # ------------------------------------------------------------------
 # driver

@@ -138,14 +138,37 @@ test tied-2.5 {a header without a supply line fails} -body {
     tied::header_vdd ".temp 27\n.include models.spice" header.spice
 } -returnCodes error -result {header.spice has no vdd parameter line}
 
-test tied-2.6 {a project without a sign-off run fails} -body {
+set values "row,where,value,unit,netlist
+rc,tt,0.376814,%,layout
+rc,ss,0.636814,%,layout
+other,tt,9,%,layout
+rc,ff,0.072589,%,layout"
+
+test tied-2.6 {the figures of the row are read at every corner} -body {
+    tied::signoff_figures $values rc {tt ss ff}
+} -result {tt 0.376814 ss 0.636814 ff 0.072589}
+
+test tied-2.7 {a corner missing from the values table fails} -body {
+    tied::signoff_figures [string map {"rc,ss,0.636814,%,layout\n" ""} $values] rc {tt ss ff}
+} -returnCodes error -result {the values table has no row rc at ss}
+
+test tied-2.8 {a figure that is not a number fails} -body {
+    tied::signoff_figures [string map {0.636814 open} $values] rc {tt ss ff}
+} -returnCodes error -result {row rc at ss is not a number: open}
+
+test tied-2.9 {a values table without its header or with a cut line fails} -body {
+    list [catch {tied::signoff_figures [join [lrange [split $values \n] 1 end] \n] rc {tt}} first] $first \
+        [catch {tied::signoff_figures [string map {0.072589,%,layout 0.07} $values] rc {tt}} second] $second
+} -result {1 {the values table does not start with its header line} 1 {unparsed line of the values table: rc,ff,0.07}}
+
+test tied-2.10 {a project without a sign-off run fails} -body {
     set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tied_test_[pid]]
     file mkdir [file join $folder signoff]
     file copy [file join $root signoff rcdd_dac.toml] [file join $folder signoff]
     set status [catch {exec sh -c {cd "$1" && exec tclsh "$2"} sh $folder \
         [file join $root benches rc_tied.tcl]} message]
     file delete -force $folder
-    list $status [string match "*rc_tied: cannot read */build/signoff/rcdd_dac/netlists/rc_core.spice*" $message]
+    list $status [string match "*rc_tied: cannot read */build/signoff/rcdd_dac/spec/values.csv*" $message]
 } -result {1 1}
 
 cleanupTests

@@ -9,7 +9,9 @@
 # passives "-" keep the locked header and scale every extracted wiring
 # capacitor by the MiM factor of that corner against tt.
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] rc_tied.tcl]
+set benches [file dirname [file dirname [file normalize [info script]]]]
+source [file join $benches rc.tcl]
+source [file join $benches rc_tied.tcl]
 
 namespace eval crossings {
     #   name         from  passives  temp  vdd   wiring
@@ -43,26 +45,39 @@ proc crossings::header {text passives temp vdd} {
     return $text
 }
 
-# Every plain capacitor of the netlist scaled by factor
+# Every capacitor of the netlist's subcircuits scaled by factor, found by
+# the unit parser of the testbench
 proc crossings::scale_wiring {text factor} {
+    set parsed [units::parse $text netlist]
+    set lines [split $text \n]
     set count 0
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^c\S*\s} $line]} {
-            set fields [regexp -all -inline {\S+} $line]
+    dict for {cell body} [dict get $parsed cells] {
+        foreach capacitor [dict get $body capacitors] {
+            set index [expr {[dict get $capacitor line] - 1}]
+            set fields [regexp -all -inline {\S+} [lindex $lines $index]]
             if {[llength $fields] != 4} {
-                error "capacitor line is not name, two nets and a value: $line"
+                error "netlist line [dict get $capacitor line]: capacitor is continued on the next line"
             }
-            set farads [units::number [lindex $fields 3] "capacitor [lindex $fields 0]"]
-            set line [join [lreplace $fields 3 3 [format %.6g [expr {$farads * $factor}]]]]
+            lset fields 3 [format %.6g [expr {[dict get $capacitor farads] * $factor}]]
+            lset lines $index [join $fields]
             incr count
         }
-        lappend lines $line
     }
     if {$count == 0} {
         error "the netlist has no wiring capacitor to scale"
     }
     return [join $lines \n]
+}
+
+# C_d unit of the netlist at the corner of header, from the unit run of
+# the testbench
+proc crossings::cd_unit_ff {root netlist header folder} {
+    file delete -force $folder
+    file mkdir $folder
+    rc::spiceinit $folder
+    set sizing [rc::load_sizing [file join $root build sizing params.tcl]]
+    lassign [rc::drawn_units [units::read_file $netlist] $sizing] rd cd
+    return [dict get [rc::unit_values $folder $header $rd $cd] c_ff]
 }
 
 proc crossings::main {root} {
@@ -76,12 +91,11 @@ proc crossings::main {root} {
     set netlist [file join $out_dir rc_core.spice]
     tied::write_text $netlist $text
     foreach change $changes {
-        puts [format "corrected %s on %s, %s from %.4g to %.4g" [dict get $change device] \
-            [dict get $change net] [dict get $change key] [dict get $change from] [dict get $change to]]
+        puts "corrected [tied::describe $change]"
     }
 
-    set tt_header [file join $signoff_dir spec rc tt header.spice]
-    set tt [tied::rc_run $root $netlist $tt_header [file join $out_dir tt]]
+    set tt_unit [cd_unit_ff $root $netlist [file join $signoff_dir spec rc tt header.spice] \
+        [file join $out_dir tt]]
 
     puts [format "%-12s %4s %-5s %5s %5s %7s  %10s %10s %10s" \
         crossing fet res,cap temp vdd wiring td_ns expected_ns error_pct]
@@ -100,8 +114,7 @@ proc crossings::main {root} {
         set factor 1.0
         set deck_netlist $netlist
         if {$wiring eq "mim"} {
-            set plain [tied::rc_run $root $netlist $header [file join $folder plain]]
-            set factor [expr {[dict get $plain c_unit_ff] / [dict get $tt c_unit_ff]}]
+            set factor [expr {[cd_unit_ff $root $netlist $header [file join $folder units]] / $tt_unit}]
             set deck_netlist [file join $folder rc_core.spice]
             tied::write_text $deck_netlist [scale_wiring $text $factor]
         }
