@@ -74,12 +74,12 @@ The folders of the repository are listed in the following table.
 
 ## 5. CI time
 
-The table gives the wall time of `.ci/run` on this machine (8 cores), run from a clean clone beside the shared folder with an empty HOME, once on all cores and once under `taskset -c 0,1`. The second run followed `git clean -xdf` of the same clone. Both runs ended with `378 passed, 0 failed`, primitives OPEN and rcdd_dac OPEN.
+The table gives the wall time of `.ci/run` on this machine (8 cores), run from a clean clone beside the shared folder with an empty HOME, once on all cores and once under `taskset -c 0,1`. The second run followed `git clean -xdf` of the same clone. Both runs ended with `383 passed, 0 failed`, primitives OPEN and rcdd_dac OPEN.
 
 | machine | date | commit | time |
 |---------|------|--------|------|
-| this machine, all 8 cores | 2026-12-23 | 0569385 | 133 s |
-| this machine, taskset -c 0,1 | 2026-12-23 | 0569385 | 169 s |
+| this machine, all 8 cores | 2026-12-23 | 79f18d9 | 135 s |
+| this machine, taskset -c 0,1 | 2026-12-23 | 79f18d9 | 192 s |
 
 ## 6. Primitive procedures
 
