@@ -29,11 +29,16 @@ proc zcd::clock {name node vdd rise_ns fall_ns} {
     variable period_ns
     variable edge_ns
     if {$rise_ns < $fall_ns} {
+        set levels "0 $vdd"
+        set delay $rise_ns
         set width [expr {$fall_ns - $rise_ns - $edge_ns}]
-        return "$name $node 0 PULSE(0 $vdd ${rise_ns}n ${edge_ns}n ${edge_ns}n ${width}n ${period_ns}n)"
+    } else {
+        set levels "$vdd 0"
+        set delay $fall_ns
+        set width [expr {$rise_ns - $fall_ns - $edge_ns}]
     }
-    set width [expr {$rise_ns - $fall_ns - $edge_ns}]
-    return "$name $node 0 PULSE($vdd 0 ${fall_ns}n ${edge_ns}n ${edge_ns}n ${width}n ${period_ns}n)"
+    return [format "%-5s %-5s 0 PULSE(%s %gn %gn %gn %gn %gn)" $name $node $levels \
+        $delay $edge_ns $edge_ns $width $period_ns]
 }
 
 # Supplies, references, bias and clocks. IBIAS is an ideal current
@@ -49,15 +54,13 @@ proc zcd::sources {vdd} {
     variable store_rise_ns
     variable store_fall_ns
     variable edge_ns
-    variable period_ns
-    set clk1_width [expr {$clk1_fall_ns - $clk1_rise_ns - $edge_ns}]
     return [list \
         "VDD   vdd   0 $vdd" \
         "VR1   vref1 0 $vref1_v" \
         "VR2   vref2 0 $vref2_v" \
-        "IB    vdd   ibias ${ibias_ua}u" \
+        [format "IB    vdd   ibias %gu" $ibias_ua] \
         [clock V1  clk1  $vdd $clk1_rise_ns $clk1_fall_ns] \
-        "V1B   clk1b 0 PULSE($vdd 0 ${clk1_rise_ns}n ${edge_ns}n ${edge_ns}n ${clk1_width}n ${period_ns}n)" \
+        [clock V1B clk1b $vdd $clk1_fall_ns $clk1_rise_ns] \
         [clock V2  clk2  $vdd $clk2_rise_ns $clk2_fall_ns] \
         [clock VS  store $vdd $store_rise_ns $store_fall_ns]]
 }

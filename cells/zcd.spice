@@ -34,7 +34,7 @@ XCP   GP    Z     sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCR   GN    RP    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * threshold trim, lifts the trip point of a falling Z
-XCT   GP    VSS   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCT   GP    VSS   sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 
 * reference plate and gate reset
 XSR0  RP    s4    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
