@@ -32,10 +32,12 @@ proc zcd_delay::crossings {times values level direction start stop} {
     return $found
 }
 
-# Step and ramp delay of one cycle. The step delay runs from the rising
-# crossing of Z through VREF2 to the first rise of VC, the ramp delay from
-# the falling crossing to the last fall of VC. A missing start or a pulse
-# that never ends is taken at the window end, so it fails the rows.
+# Step and ramp delay of one cycle, which runs from the master edge at
+# start to the next at stop. The step delay runs from the rising crossing
+# of Z through VREF2 to the first rise of VC, the ramp delay from the
+# falling crossing to the last fall of VC. VC that is high at the master
+# edge counts as a start there. A missing start or a pulse that never
+# ends is taken at the window end, so it fails the rows.
 proc zcd_delay::cycle_figures {times z vc vdd vref2 start stop} {
     set z_rise [rc::crossing $times $z $vref2 rise $start $stop]
     if {$z_rise eq ""} {
@@ -48,6 +50,9 @@ proc zcd_delay::cycle_figures {times z vc vdd vref2 start stop} {
     set level [expr {$vdd / 2.0}]
     set rises [crossings $times $vc $level rise $start $stop]
     set falls [crossings $times $vc $level fall $start $stop]
+    if {[sample $times $vc $start] >= $level} {
+        set rises [linsert $rises 0 $start]
+    }
 
     set started [expr {[llength $rises] > 0}]
     set pulse_start [expr {$started ? [lindex $rises 0] : $stop}]
@@ -108,8 +113,7 @@ proc zcd_delay::figures {folder vdd} {
     if {[lindex $times end] < $stop * (1 - 1e-6)} {
         error "the run ended at [expr {1e9 * [lindex $times end]}] ns, before the last cycle"
     }
-    set pulse [cycle_figures $times $z $vc $vdd $zcd::vref2_v \
-        [expr {$start + 1e-9 * $zcd::clk2_rise_ns}] $stop]
+    set pulse [cycle_figures $times $z $vc $vdd $zcd::vref2_v $start $stop]
 
     set store_at [expr {$start + 1e-9 * ($zcd::store_fall_ns - $store_sample_ns)}]
     set margin Inf

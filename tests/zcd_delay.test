@@ -87,6 +87,10 @@ test cycle-early-start {a start before the step is flagged} -body {
     pulse {0 0 2.15 0 2.2 1.8 6.35 1.8 6.45 0 10 0}
 } -result {-75 400 12.67 1 1}
 
+test cycle-carried-over {VC high at the master edge counts as an early start there} -body {
+    pulse {0 1.8 6.35 1.8 6.45 0 10 0}
+} -result {-150 400 14.67 1 1}
+
 test cycle-no-step {Z that never rises fails the bench} -body {
     zcd_delay::cycle_figures [times] [wave {0 0 10 0}] [wave {0 0 10 0}] 1.8 0.2 2.1e-9 10e-9
 } -returnCodes error -match glob -result {Z never rises through 0.2 V*}
