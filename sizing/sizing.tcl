@@ -52,10 +52,10 @@ set inputs [dict create \
     zcd_pair_w_um         4 \
     zcd_pair_l_um         0.18 \
     zcd_pair_l_max_um     0.35 \
-    zcd_vov_v             0.1 \
-    zcd_tail_v            0.5 \
-    zcd_probe_source_v    1.1 \
-    zcd_probe_drain_v     0.5 \
+    zcd_schematic         cells/zcd.spice \
+    zcd_vdsat_margin_v    0.05 \
+    zcd_division_min      0.8 \
+    zcd_division_max      1.0 \
     start_latency_tt_ns   0.20 \
     start_latency_ss_ns   0.25 \
     start_latency_ff_ns   0.10 \
@@ -89,6 +89,10 @@ set inputs [dict create \
 # td_override_ns and cell_spread_override are test and study inputs, and 0
 # derives the value. A spread sets the ss cell factor to that multiple of
 # the ff cell factor, and a T_d replaces the derived pulse width.
+
+# zcd_schematic is read from the repository root unless the path is absolute.
+# The input capacitors divide the VREF2 step on the gates by a factor that
+# is only bounded here, so the crossing is simulated at both bounds.
 
 # ------------------------------------------------------------------
 # conditions: three locked corners and four crossings
@@ -293,6 +297,177 @@ proc sizing::design {settings conditions figures} {
         lengthening_ss $lengthening_ss entries $entries]
 }
 
+# ------------------------------------------------------------------
+# ZCD tail headroom
+# ------------------------------------------------------------------
+
+# Name of the least value, the first one on a tie
+proc sizing::least {values} {
+    set found ""
+    dict for {name value} $values {
+        if {$found eq "" || $value < [dict get $values $found]} {
+            set found $name
+        }
+    }
+    return $found
+}
+
+proc sizing::headroom_pass {margins} {
+    if {![dict size $margins]} {
+        error "no ZCD headroom margin to judge"
+    }
+    return [expr {[dict get $margins [least $margins]] >= 0}]
+}
+
+# Fingers of one tail as name {vds vdsat}. The finger with the least
+# margin stands for the tail, and its margin is returned with it.
+proc sizing::tail_margin {fingers margin_v} {
+    set margins [dict map {name figure} $fingers {
+        expr {[dict get $figure vds] - [dict get $figure vdsat] - $margin_v}
+    }]
+    set finger [least $margins]
+    return [dict merge [dict get $fingers $finger] [dict create finger $finger margin [dict get $margins $finger]]]
+}
+
+# Bias, pairs, tails and loads of the zcd subcircuit. Returns the lines,
+# lower case as ngspice reads them, the two input gates and, per stage,
+# the tail node and the tail fingers.
+proc sizing::zcd_parts {text where} {
+    set lines {}
+    foreach line [split [string tolower $text] "\n"] {
+        if {[regexp {^\s*(\*|$)} $line]} {
+            continue
+        }
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines [string trim $line]
+        }
+    }
+
+    # subcircuit body
+    set body {}
+    set state outside
+    foreach line $lines {
+        if {$state eq "outside" && [regexp {^\.subckt\s+zcd\s+(.*)$} $line -> pins]} {
+            set state inside
+        } elseif {$state eq "inside" && [regexp {^\.ends} $line]} {
+            set state closed
+            break
+        } elseif {$state eq "inside"} {
+            lappend body $line
+        }
+    }
+    if {$state ne "closed"} {
+        error "no complete subcircuit zcd in $where"
+    }
+    foreach pin {ibias vdd vss} {
+        if {$pin ni $pins} {
+            error "the zcd subcircuit in $where has no pin [string toupper $pin]"
+        }
+    }
+
+    # devices by group
+    set bias {}
+    set stages [dict create]
+    foreach line $body {
+        set fields [regexp -all -inline {\S+} $line]
+        set name [lindex $fields 0]
+        if {[regexp {^x(?:rb|mb)} $name]} {
+            set group bias
+        } elseif {[regexp {^x([mtr])([0-9]+)} $name -> kind stage]} {
+            set group $kind
+        } else {
+            continue
+        }
+        set model [lsearch -inline -regexp $fields {^sky130_fd_pr__}]
+        set position [lsearch -exact $fields $model]
+        if {[regexp {^sky130_fd_pr__[np]fet_} $model]} {
+            set node_count 4
+        } elseif {[regexp {^sky130_fd_pr__res_} $model]} {
+            set node_count 3
+        } else {
+            error "instance $name in $where has no sky130 fet or resistor model: $line"
+        }
+        if {$position != $node_count + 1} {
+            error "instance $name in $where has [expr {$position - 1}] nodes, not $node_count: $line"
+        }
+        foreach setting [lrange $fields [expr {$position + 1}] end] {
+            if {![regexp {^[a-z_]+=[^=]+$} $setting]} {
+                error "instance $name in $where has a setting that is not name=value: $line"
+            }
+        }
+        if {$group eq "bias"} {
+            lappend bias $line
+            continue
+        }
+        if {$group in {m t} && $node_count != 4} {
+            error "instance $name in $where must be a fet: $line"
+        }
+        dict update stages $stage devices {
+            dict lappend devices $group [list $name {*}[lrange $fields 1 $node_count] $model]
+            dict lappend devices lines $line
+        }
+    }
+
+    # Every stage needs a pair with one source node, a tail on that node and a load
+    if {![llength [lsearch -all -regexp $bias {\sibias\s}]]} {
+        error "no bias device (XRB, XMB) on IBIAS in the zcd subcircuit of $where"
+    }
+    set bias_nodes [concat {*}[lmap line $bias {lrange $line 1 end}]]
+    set numbers [lsort -integer [dict keys $stages]]
+    set expected {}
+    for {set stage 1} {$stage <= [llength $numbers]} {incr stage} {
+        lappend expected $stage
+    }
+    if {![llength $numbers] || $numbers ne $expected} {
+        error "the zcd stages in $where are numbered [join $numbers {, }], not from 1 upwards"
+    }
+    set parts [dict create lines $bias stages [dict create]]
+    set drains {}
+    foreach stage $numbers {
+        set devices [dict get $stages $stage]
+        foreach {group label} {m pair t tail r load} {
+            if {![dict exists $devices $group]} {
+                error "stage $stage of the zcd subcircuit in $where has no $label (X[string toupper $group]$stage)"
+            }
+        }
+        set sources [lsort -unique [lmap device [dict get $devices m] {lindex $device 3}]]
+        if {[llength $sources] != 1} {
+            error "the stage $stage pair in $where has sources on [join $sources {, }], not on one node"
+        }
+        set tail_node [lindex $sources 0]
+        set gates [lsort -unique [lmap device [dict get $devices m] {lindex $device 2}]]
+        if {[llength $gates] != 2} {
+            error "the stage $stage pair in $where has [llength $gates] gate nodes, not two"
+        }
+        if {$stage == 1} {
+            dict set parts gates $gates
+        } else {
+            foreach gate $gates {
+                if {$gate ni $drains} {
+                    error "gate $gate of the stage $stage pair in $where is no drain of stage [expr {$stage - 1}]"
+                }
+            }
+        }
+        set drains [lsort -unique [lmap device [dict get $devices m] {lindex $device 1}]]
+        set fingers {}
+        foreach device [dict get $devices t] {
+            lassign $device name drain gate source body model
+            if {$drain ne $tail_node || $source ne "vss"} {
+                error "tail $name in $where runs from $drain to $source, not from $tail_node to VSS"
+            }
+            if {$gate ni $bias_nodes} {
+                error "the gate $gate of tail $name in $where is not a node of the bias devices"
+            }
+            lappend fingers $name m$model
+        }
+        dict set parts stages $stage [dict create node $tail_node fingers $fingers]
+        dict set parts lines [concat [dict get $parts lines] [dict get $devices lines]]
+    }
+    return $parts
+}
+
 # The procedures above are also read by the tests, which stop here
 if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
     return
@@ -345,7 +520,7 @@ if {$inputs_file ne ""} {
 # ------------------------------------------------------------------
 
 dict for {key value} $inputs {
-    if {$key eq "model_dir"} {
+    if {$key in {model_dir zcd_schematic}} {
         continue
     }
     if {![string is double -strict $value]} {
@@ -359,7 +534,7 @@ set positive_keys {
     rd_unit_w_um rd_units rf_units ci_units cz_unit_w_um cz_unit_l_um cz_rows cz_cols
     s1_w_um s1_fingers s1d_w_um s1d_fingers s2_w_um s2_fingers s3_w_um s4_w_um switch_l_um
     cell_driver_wn_um cell_driver_wp_um cell_detector_wn_um cell_detector_wp_um cell_l_um
-    zcd_ibias_ua zcd_total_ua zcd_pair_w_um zcd_pair_l_um zcd_vov_v zcd_tail_v zcd_probe_source_v
+    zcd_ibias_ua zcd_total_ua zcd_pair_w_um zcd_pair_l_um zcd_division_min zcd_division_max
     start_latency_tt_ns start_latency_ss_ns start_latency_ff_ns
     end_latency_tt_ns end_latency_ss_ns end_latency_ff_ns
     charge_time_constants systematic_limit_pct zcd_offset_sigma_mv v0_v random_limit_pct
@@ -373,7 +548,7 @@ foreach key $positive_keys {
 
 set non_negative_keys {
     cx_extra_ff cz_load_ff row_margin rc_row_pct s2_ron_ohm zcd_skew_pct steering_ron_ohm
-    gate_asymmetry_pct mismatch_pct td_override_ns cell_spread_override
+    gate_asymmetry_pct mismatch_pct td_override_ns cell_spread_override zcd_vdsat_margin_v
 }
 foreach key $non_negative_keys {
     if {[dict get $inputs $key] < 0} {
@@ -429,8 +604,21 @@ if {$cd_rows * $cd_cols != $cd_units} {
 if {$zcd_pair_l_um > $zcd_pair_l_max_um + 1e-9} {
     fail "input zcd_pair_l_um must be at most $zcd_pair_l_max_um, got $zcd_pair_l_um"
 }
-if {$zcd_probe_drain_v >= $zcd_probe_source_v} {
-    fail "input zcd_probe_drain_v must be below zcd_probe_source_v"
+if {$zcd_division_min > $zcd_division_max || $zcd_division_max > 1} {
+    fail "inputs 0 < zcd_division_min <= zcd_division_max <= 1 must hold,\
+          got $zcd_division_min $zcd_division_max"
+}
+
+# ------------------------------------------------------------------
+# zcd schematic
+# ------------------------------------------------------------------
+
+set zcd_file [file join $root $zcd_schematic]
+if {![file isfile $zcd_file]} {
+    fail "zcd schematic $zcd_file does not exist"
+}
+if {[catch {sizing::zcd_parts [read_text $zcd_file] $zcd_file} zcd_parts]} {
+    fail $zcd_parts
 }
 
 # ------------------------------------------------------------------
@@ -893,39 +1081,80 @@ if {!$settled} {
 set rd_unit_l_um $length_um
 
 # ------------------------------------------------------------------
-# crossings and ZCD input pair threshold
+# crossings and ZCD tail headroom
 # ------------------------------------------------------------------
 
-# The section is written out as cards, because ngspice reads every section
-# of the library file for a .lib card and takes seconds to do it.
-proc vth_deck {fet temps} {
-    global vref2_v zcd_probe_source_v zcd_probe_drain_v zcd_pair_w_um zcd_pair_l_um
+# Input division of each state, none while the offset is stored
+set zcd_states [dict create storage 0 crossing_min $zcd_division_min crossing_max $zcd_division_max]
+
+# Bias, pairs and tails of the zcd schematic, one copy per state with its
+# own IBIAS current. The copy's gates follow its own VB through a VCVS.
+proc zcd_deck {name} {
+    global headers condition_vdd zcd_parts zcd_states zcd_ibias_ua vref2_v
+    lassign [dict get $zcd_parts gates] gate_a gate_b
     set lines [list \
-        "* pfet_01v8 threshold of the ZCD input pair, $fet" \
-        [kit_models $fet nom nom] \
-        ".option num_threads=1" \
-        "vs s 0 $zcd_probe_source_v" \
-        "vg g 0 $vref2_v" \
-        "vd d 0 $zcd_probe_drain_v" \
-        "xm1 d g s s sky130_fd_pr__pfet_01v8 w=$zcd_pair_w_um l=$zcd_pair_l_um" \
-        ".control" \
-        "set num_threads=1"]
-    foreach temp_c $temps {
+        "* zcd tail headroom at $name" \
+        [dict get $headers $name] \
+        "vsupply vdd 0 [dict get $condition_vdd $name]" \
+        ".subckt zcd_tails ibias $gate_a $gate_b vdd vss" \
+        {*}[dict get $zcd_parts lines] \
+        ".ends zcd_tails"]
+    dict for {state division} $zcd_states {
+        set lift [format %.6f [expr {$vref2_v * $division}]]
         lappend lines \
-            "option temp=$temp_c" \
-            "op" \
-            "let vth = @m.xm1.msky130_fd_pr__pfet_01v8\[vth\]" \
-            "echo \"vth_result $temp_c \$&vth\""
+            "* $state, gates at VB + $lift V" \
+            "i$state vdd b$state ${zcd_ibias_ua}u" \
+            "e$state g$state l$state b$state 0 1" \
+            "v$state l$state 0 $lift" \
+            "x$state b$state g$state g$state vdd 0 zcd_tails"
+    }
+
+    lappend lines ".control" "set num_threads=1" "op"
+    set tail_node [dict get $zcd_parts stages 1 node]
+    dict for {state division} $zcd_states {
+        set names [list ${state}_vb ${state}_gate ${state}_source]
+        lappend lines \
+            "let ${state}_vb = v(b$state)" \
+            "let ${state}_gate = v(g$state)" \
+            "let ${state}_source = v(x$state.$tail_node)"
+        dict for {stage tail} [dict get $zcd_parts stages] {
+            foreach {finger model} [dict get $tail fingers] {
+                foreach quantity {vds vdsat} {
+                    lappend lines "let ${state}_${finger}_$quantity = @m.x$state.$finger.$model\[$quantity\]"
+                    lappend names ${state}_${finger}_$quantity
+                }
+            }
+        }
+        foreach vector $names {
+            lappend lines "print $vector"
+        }
     }
     lappend lines "quit" ".endc" ".end"
     return [join $lines "\n"]
 }
 
-set fet_temps [dict create]
-foreach {name fet res cap temp_c vdd_v} $conditions {
-    if {![dict exists $fet_temps $fet] || $temp_c ni [dict get $fet_temps $fet]} {
-        dict lappend fet_temps $fet $temp_c
+# Rows of one condition by state, each tail as its finger with the least margin
+proc zcd_figures {log where} {
+    global zcd_parts zcd_states zcd_vdsat_margin_v
+    set rows [dict create]
+    dict for {state division} $zcd_states {
+        set row [dict create division $division]
+        foreach quantity {vb gate source} {
+            dict set row ${quantity}_v [log_figure $log ${state}_$quantity $where]
+        }
+        dict for {stage tail} [dict get $zcd_parts stages] {
+            set fingers [dict create]
+            foreach {finger model} [dict get $tail fingers] {
+                foreach quantity {vds vdsat} {
+                    dict set fingers $finger $quantity [log_figure $log ${state}_${finger}_$quantity $where]
+                }
+            }
+            dict set row tails $stage [sizing::tail_margin $fingers $zcd_vdsat_margin_v]
+        }
+        dict set row margin_v [tcl::mathfunc::min {*}[lmap {stage tail} [dict get $row tails] {dict get $tail margin}]]
+        dict set rows $state $row
     }
+    return $rows
 }
 
 set decks [dict create]
@@ -933,28 +1162,16 @@ foreach {name fet res cap temp_c vdd_v} $conditions {
     if {$name ni $locked} {
         dict set decks crossing_$name [condition_deck $name $rd_unit_l_um $window_ns]
     }
-}
-dict for {fet temps} $fet_temps {
-    dict set decks vth_$fet [vth_deck $fet $temps]
+    dict set decks zcd_$name [zcd_deck $name]
 }
 set logs [run_decks $decks]
 
+set zcd [dict create]
 foreach {name fet res cap temp_c vdd_v} $conditions {
     if {$name ni $locked} {
         dict set figures $name [condition_figures [dict get $logs crossing_$name] "crossing $name" $window_ns]
     }
-}
-
-set vth [dict create]
-dict for {fet temps} $fet_temps {
-    set log_file [file join $run_root vth_$fet vth_$fet.log]
-    foreach temp_c $temps {
-        if {![regexp -line "^vth_result $temp_c (\\S+)" [dict get $logs vth_$fet] -> value]
-            || ![string is double -strict $value]} {
-            fail "ngspice threshold run at $fet gave no vth at $temp_c C, see $log_file"
-        }
-        dict set vth $fet,$temp_c [expr {abs($value)}]
-    }
+    dict set zcd $name [zcd_figures [dict get $logs zcd_$name] "the zcd run at $name, [file join $run_root zcd_$name zcd_$name.log]"]
 }
 file delete -force $run_root
 
@@ -1018,19 +1235,13 @@ foreach name $locked {
 set worst_corner [sizing::worst $locked_totals]
 set systematic_pct [dict get $locked_totals $worst_corner]
 
-# ZCD headroom
-set headroom_pass 1
-dict for {name entry} $budget {
-    set threshold [dict get $vth [dict get $entry fet],[dict get $entry temp_c]]
-    set needed [expr {$vref2_v + $threshold + $zcd_vov_v + $zcd_tail_v}]
-    set margin [expr {[dict get $entry vdd_v] - $needed}]
-    dict set budget $name vth_v $threshold
-    dict set budget $name source_v [expr {$vref2_v + $threshold + $zcd_vov_v}]
-    dict set budget $name headroom_v $margin
-    if {$margin < 0} {
-        set headroom_pass 0
-    }
+# ZCD headroom, least margin of every condition over its states and tails
+set condition_margins [dict create]
+dict for {name rows} $zcd {
+    dict set condition_margins $name [dict get $rows [sizing::least [dict map {state row} $rows {
+        dict get $row margin_v}]] margin_v]
 }
+set headroom_pass [sizing::headroom_pass $condition_margins]
 
 # ------------------------------------------------------------------
 # failures
@@ -1142,6 +1353,9 @@ set params [dict create \
     cell_l_um             $cell_l_um \
     zcd_pair_w_um         $zcd_pair_w_um \
     zcd_pair_l_um         $zcd_pair_l_um \
+    zcd_vdsat_margin_v    $zcd_vdsat_margin_v \
+    zcd_division_min      $zcd_division_min \
+    zcd_division_max      $zcd_division_max \
 ]
 dict for {name entry} $budget {
     dict with entry {
@@ -1166,9 +1380,20 @@ dict for {name entry} $budget {
         dict set params budget_upper_${name}_pct      [format %.4f $upper]
         dict set params budget_lower_${name}_pct      [format %.4f $lower]
         dict set params budget_systematic_${name}_pct [format %.4f $total]
-        dict set params zcd_vth_${name}_v             [format %.4f $vth_v]
-        dict set params zcd_headroom_${name}_v        [format %.4f $headroom_v]
     }
+}
+dict for {name rows} $zcd {
+    dict set params zcd_vb_${name}_v [format %.4f [dict get $rows storage vb_v]]
+    dict for {state row} $rows {
+        dict set params zcd_gate_${name}_${state}_v   [format %.4f [dict get $row gate_v]]
+        dict set params zcd_source_${name}_${state}_v [format %.4f [dict get $row source_v]]
+        dict for {stage tail} [dict get $row tails] {
+            dict set params zcd_tail${stage}_vds_${name}_${state}_v    [format %.4f [dict get $tail vds]]
+            dict set params zcd_tail${stage}_vdsat_${name}_${state}_v  [format %.4f [dict get $tail vdsat]]
+            dict set params zcd_tail${stage}_margin_${name}_${state}_v [format %.4f [dict get $tail margin]]
+        }
+    }
+    dict set params zcd_headroom_${name}_v [format %.4f [dict get $condition_margins $name]]
 }
 dict set params zcd_headroom_pass $headroom_pass
 
@@ -1270,13 +1495,20 @@ dict for {name entry} $budget {
 puts "  A miss at a crossing is reported only."
 
 puts ""
-puts "ZCD headroom: VREF2 + |Vth| + $zcd_vov_v V + $zcd_tail_v V tail <= VDD\
-      (pfet_01v8 W $zcd_pair_w_um um, L $zcd_pair_l_um um)"
-puts [format "  %-12s %6s %8s %9s %9s  %s" condition vdd_v vth_v source_v margin_v result]
-dict for {name entry} $budget {
-    dict with entry {
-        puts [format "  %-12s %6.2f %8.3f %9.3f %9.3f  %s" \
-            $name $vdd_v $vth_v $source_v $headroom_v [expr {$headroom_v >= 0 ? "pass" : "FAIL"}]]
+set stages [dict keys [dict get $zcd_parts stages]]
+puts "ZCD headroom: tail VDS at least Vdsat + $zcd_vdsat_margin_v V, every tail of the zcd schematic"
+puts "  VB is IBIAS at $zcd_ibias_ua uA. The gates sit at VB in the storage and at VB + $vref2_v V x the input"
+puts "  division at the crossing, with the division bounded by $zcd_division_min and $zcd_division_max."
+puts "  Vdsat is the simulated operating point of each tail. The margin columns are VDS - Vdsat - $zcd_vdsat_margin_v V."
+puts [format "  %-12s %-13s %6s %6s %7s %8s %7s %8s%s  %s" condition state vdd_v vb_v gate_v source_v     vds1_v vdsat1_v [join [lmap stage $stages {format " %8s" margin$stage}] ""] result]
+dict for {name rows} $zcd {
+    dict for {state row} $rows {
+        set first [dict get $row tails 1]
+        puts [format "  %-12s %-13s %6.2f %6.3f %7.3f %8.3f %7.3f %8.3f%s  %s" \
+            $name $state [dict get $budget $name vdd_v] [dict get $row vb_v] [dict get $row gate_v] \
+            [dict get $row source_v] [dict get $first vds] [dict get $first vdsat] \
+            [join [lmap stage $stages {format " %8.3f" [dict get $row tails $stage margin]}] ""] \
+            [expr {[dict get $row margin_v] >= 0 ? "pass" : "FAIL"}]]
     }
 }
 puts "  zcd_headroom_pass $headroom_pass"
