@@ -117,19 +117,22 @@ proc uncovered_targets {targets entries pending} {
 # sizing misses
 # ------------------------------------------------------------------
 
-set sizing_output "ZCD headroom: VREF2 + |Vth| + 0.1 V + 0.5 V tail <= VDD
-  condition     vdd_v    vth_v  source_v  margin_v  result
-  tt             1.80    0.820     1.120     0.180  pass
-  ss_cold        1.62    0.988     1.288    -0.168  FAIL
-  ff_hot         1.62    0.664     0.964    -0.010  FAIL"
+# Rows of the sizing run on tests/cases/sizing_zcd_low_bias.dict, shortened
+set sizing_output "ZCD headroom: tail VDS at least Vdsat + 0.05 V, every tail of the zcd schematic
+  VB is IBIAS at 10 uA. The gates sit at VB in the storage and at VB + 0.2 V x the input
+  condition    state          vdd_v   vb_v  gate_v source_v  vds1_v vdsat1_v  margin1  margin2  margin3  result
+  ss_cold      storage         1.62  0.984   0.984    0.200   0.199    0.080    0.069    0.478    0.479  pass
+  ff_hot       storage         1.62  0.822   0.822    0.164   0.164    0.116   -0.002    0.617    0.614  FAIL
+  ff_hot       crossing_min    1.62  0.822   0.982    0.292   0.292    0.116    0.126    0.612    0.614  pass
+  ss_fastpass  storage         1.62  0.863   0.863    0.165   0.165    0.119   -0.005    0.536    0.534  FAIL"
 
 test pending-1.1 {a FAIL without a row is found, and one with a row is not} -body {
-    uncovered_fails $sizing_output "unbuilt:check:zcd  the ZCD headroom at ss_cold fails"
+    uncovered_fails $sizing_output "unbuilt:check:zcd  the ZCD headroom at ss_fastpass fails"
 } -result {{zcd headroom ff_hot}}
 
 test pending-1.2 {a row that names the condition of another table does not cover it} -body {
-    uncovered_fails $sizing_output "unbuilt:study:crossings  beta 0.888 at ss_cold and ff_hot"
-} -result {{zcd headroom ss_cold} {zcd headroom ff_hot}}
+    uncovered_fails $sizing_output "unbuilt:study:crossings  beta 0.888 at ss_fastpass and ff_hot"
+} -result {{zcd headroom ff_hot} {zcd headroom ss_fastpass}}
 
 test pending-1.3 {a FAIL line before any title fails} -body {
     uncovered_fails "  ss_cold  1.62  FAIL" ""
