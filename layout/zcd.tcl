@@ -13,7 +13,7 @@ layout_begin zcd
 # rows and channel
 set device_gap     0.48
 set block_gap      1.0
-set channel_tracks 26
+set channel_tracks 14
 set track_pitch    0.7
 set track_width    0.40
 set channel_margin 0.6
@@ -23,9 +23,11 @@ set ring_clearance 1.0
 
 # MiM rows
 set mim_gap        2.0
+set mim_over_gap   1.0
 set mim_axis_gap   1.6
 set ct_size        1.0
 set trim_gap       2.0
+set trim_lift      1.5
 
 # pins
 set pin_width      0.28
@@ -73,13 +75,13 @@ set bottom_row {
     feed  VSS
     mb    2.0  0.5  2 NB    {VSS NB VSS}     left
     t2    2.0  0.5  3 NB    {VSS t2 VSS t2}  left
-    m2a   2.0  0.15 1 o1p   {t2 o2n}         left
-    m2b   2.0  0.15 1 o1n   {o2p t2}         right
+    m2b   2.0  0.15 1 o1n   {o2p t2}         left
+    m2a   2.0  0.15 1 o1p   {t2 o2n}         right
     t1    2.0  0.5  5 NB    {VSS t1 VSS t1 VSS t1} left
     pair
     t3    2.0  0.5  3 NB    {t3 VSS t3 VSS}  right
-    m3b   2.0  0.15 1 o2n   {t3 o3p}         left
-    m3a   2.0  0.15 1 o2p   {o3n t3}         right
+    m3a   2.0  0.15 1 o2p   {t3 o3n}         left
+    m3b   2.0  0.15 1 o2n   {o3p t3}         right
 }
 
 # PMOS and load row, left to right; a load is centred over the named cells
@@ -117,9 +119,9 @@ set top_row {
     sgp   0.84 0.15 1 s1    {IBIAS GP}       left
     sge   2.0  0.15 1 s1    {GP GN}          left
     sgn   0.84 0.15 1 s1    {GN IBIAS}       right
-    load  r2  0.69 5.2  {o2n o2p}   {m2a m2b}
+    load  r2  0.69 5.2  {o2p o2n}   {m2b m2a}
     load  r1  0.69 3.45 {o1n o1p}   {pair}
-    load  r3  0.69 5.2  {o3p o3n}   {m3b m3a}
+    load  r3  0.69 5.2  {o3n o3p}   {m3a m3b}
     load  rb  0.35 3.25 {IBIAS NB}  {}
 }
 
@@ -479,7 +481,9 @@ proc trim_cap {x y size} {
         bbox [draw::box $plate_x1 $plate_y1 $plate_x2 $plate_y2]]
 }
 
-set mim_y [expr {$top_y + $mim_gap}]
+# The upper arrays lie over the PMOS row, whose wiring stays on metal1
+# and metal2, and keep clear of the channel metal3.
+set mim_y [expr {$channel_y2 + $mim_over_gap}]
 set mim_cells [dict create]
 set free_x 0.0
 foreach {name size top bottom over side} $top_mims {
@@ -488,7 +492,7 @@ foreach {name size top bottom over side} $top_mims {
     set exit_x [draw::centre_x [dict get $plan tops top box]]
     if {$side eq "free"} {
         set mim_x [expr {$free_x + $trim_gap}]
-        set trim [trim_cap $mim_x $mim_y $size]
+        set trim [trim_cap $mim_x [expr {$mim_y + $trim_lift}] $size]
         add_pin $top [dict get $trim top_x] [dict get $trim top_y] top metal4
         add_pin $bottom [dict get $trim bottom_x] [dict get $trim bottom_y] top metal4
         set free_x [lindex [dict get $trim bbox] 2]
@@ -616,6 +620,7 @@ foreach pair $track_pairs {
 }
 set waiting [lsort [dict keys $spans]]
 set track_of [dict create]
+set urgent {}
 set track 0
 while {[llength $waiting]} {
     if {$track >= $channel_tracks} {
@@ -638,6 +643,14 @@ while {[llength $waiting]} {
         upvar #0 spans spans
         expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}
     }}} $ready]
+
+    # The second half of a pair that overlaps itself goes on the next track.
+    foreach net $urgent {
+        if {$net in $ready} {
+            set ready [linsert [lsearch -all -inline -not -exact $ready $net] 0 $net]
+        }
+    }
+    set urgent {}
     set used {}
     foreach net $ready {
         if {[dict exists $track_of $net]} { continue }
@@ -670,6 +683,10 @@ while {[llength $waiting]} {
             dict set track_of $member $track
             lappend used [dict get $spans $member]
         }
+        if {[llength $group] == 1 && [dict exists $partner $net]
+                && ![dict exists $track_of [dict get $partner $net]]} {
+            lappend urgent [dict get $partner $net]
+        }
     }
     if {![llength $used]} {
         # a pair whose halves overlap takes two tracks, first half first
@@ -679,6 +696,9 @@ while {[llength $waiting]} {
     set waiting [lmap net $waiting {expr {[dict exists $track_of $net] ? [continue] : $net}}]
     incr track
 }
+
+puts "zcd: $track of $channel_tracks channel tracks used"
+puts "zcd: tracks $track_of"
 
 proc track_y {track} {
     global channel_y2 track_pitch
