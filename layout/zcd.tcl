@@ -151,35 +151,20 @@ set track_ports {VREF2 CLK1 CLK2 STORE IBIAS VC}
 # rule values
 # ------------------------------------------------------------------
 
-set via1       [draw::rule via1.size]
-set via1_end   [draw::rule via1.met1_enclosure_end]
 set via2       [draw::rule via2.size]
 set via2_end   [draw::rule via2.met2_enclosure_end]
 set via3       [draw::rule via3.size]
-set via3_end   [draw::rule via3.met3_enclosure_end]
-set mcon_half  [expr {[draw::rule mcon.size] / 2.0 + [draw::rule met1.mcon_enclosure]}]
-set grid       [draw::rule grid]
 
 # ------------------------------------------------------------------
 # helpers
 # ------------------------------------------------------------------
 
 set pins {}
-set drops {}
 set cells [dict create]
 
 proc snap_up {value} {
     set grid [draw::rule grid]
     return [expr {ceil($value / $grid - 1e-6) * $grid}]
-}
-
-# via1 with its metal1 pad, longer along x
-proc via1_pad {x y} {
-    set half [expr {[draw::rule via1.size] / 2.0}]
-    set end  [draw::rule via1.met1_enclosure_end]
-    draw::paint metal1 [expr {$x - $half - $end}] [expr {$y - $half}] \
-        [expr {$x + $half + $end}] [expr {$y + $half}]
-    draw::paint via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # pin of a net: a met2 riser (from a via1, or from met2 already there)
@@ -489,7 +474,6 @@ set free_x 0.0
 foreach {name size top bottom over side} $top_mims {
     set plan [mim_array::preview 0 0 -w $size -l $size -name $name]
     lassign [dict get $plan bbox] - - width height
-    set exit_x [draw::centre_x [dict get $plan tops top box]]
     if {$side eq "free"} {
         set mim_x [expr {$free_x + $trim_gap}]
         set trim [trim_cap $mim_x [expr {$mim_y + $trim_lift}] $size]
@@ -698,7 +682,6 @@ while {[llength $waiting]} {
 }
 
 puts "zcd: $track of $channel_tracks channel tracks used"
-puts "zcd: tracks $track_of"
 
 proc track_y {track} {
     global channel_y2 track_pitch
