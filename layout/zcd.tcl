@@ -84,7 +84,7 @@ set bottom_row {
     m3b   2.0  0.15 1 o2n   {o3p t3}         right
 }
 
-# PMOS and load row, left to right; a load is centred over the named cells
+# PMOS and load row, left to right, each load centred over the named cells
 set top_row {
     o2p   1.68 0.15 1 VCB   {VDD VC}         left
     o1p   0.84 0.15 1 Q     {VDD VCB}        left
@@ -294,7 +294,7 @@ while {[llength $entries]} {
     if {$name eq "pair"} {
         set entries [lrange $entries 1 end]
 
-        # first stage pair, planned at the origin for its height
+        # first stage pair
         set x [expr {$x + $block_gap}]
         set pair [cc_pair_draw m1 $x [expr {$row_y + 0.115 + 0.6}] \
             -type nfet -w 2.0 -l 0.25 -fingers 4 -body rail]
@@ -673,7 +673,7 @@ while {[llength $waiting]} {
         }
     }
     if {![llength $used]} {
-        # a pair whose halves overlap takes two tracks, first half first
+        # nothing fitted, so the leftmost waiting net takes the track alone
         set net [lindex $ready 0]
         dict set track_of $net $track
     }

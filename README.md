@@ -9,11 +9,13 @@ The following table lists the cells of the DAC and where each one stands.
 | Cell      | Schematic | Layout | Sign-off                                                              |
 |-----------|-----------|--------|-----------------------------------------------------------------------|
 | rc_core   | yes       | yes    | drc, lvs, pex pass; rc row met at tt, ss, ff; extraction fault listed |
-| zcd       | no        | no     | listed in `signoff/pending`                                           |
+| zcd       | yes       | yes    | drc, lvs, pex pass; benches listed in `signoff/pending`               |
 | clkgen    | no        | no     | listed in `signoff/pending`                                           |
 | fbswitch  | no        | no     | listed in `signoff/pending`                                           |
 | rcdd_dac  | no        | no     | listed in `signoff/pending`                                           |
 | quantizer | no        | no     | listed in `signoff/pending`                                           |
+
+The zcd layout is 11 498 µm² in `signoff run signoff/rcdd_dac.toml` of 2026-12-23, well above the 2000 µm² to 3000 µm² it was aimed at. The MiM arrays take most of it, because every array, even of one unit, is drawn inside a full ring of dummy units of its own size.
 
 The seven primitives of the library are checked in `signoff/primitives.toml` at two parameter points each. The characterisation rows of the switches, the cascode mirror, the delay cell and the offset and balance rows of the input pairs are met at tt, ss and ff. The quantizer pair misses its three tail drop rows (the drop from VDD to its common source is below the 0.5 V that the cascode tail needs), so that run ends in SIGNOFF OPEN with the rows in `signoff/pending`. The figures are in `doc/primitives.rst`.
 
@@ -46,7 +48,7 @@ The sky130A PDK is read from `$PDK_ROOT` (default `/opt/pdk`). `signoff run sign
 
 When the locked specification changes, the copy in the project is renewed by hand with `rsync -rl --exclude pending ../shared/lock/ .` and committed. CI never copies it, because `signoff run` compares the committed copy with the lock.
 
-`tools/guardring_check GDS CELL LIST` is the project's own check of guard rings, which extraction cannot see. The list, one per cell in `layout/rings/CELL.rings`, holds one protected group a line as `GROUP RING NET DEVICES...`, where RING is `p` (p+ tap in the substrate) or `n` (n+ tap in n-well) and DEVICES are glob patterns on the instance names of the generator devices. A group passes when its gates lie inside a ring that is closed on tap, li1 and met1, joined by licon and mcon along every side as section 6.7 gives, and on the labelled net NET. An optional fourth argument names the rule table (default `lib/rules_sky130.tcl`). The check prints a line for each group and exits non-zero on a failed group or on any input it cannot read. The faults guard_ring_open and guard_ring_missing of `signoff/primitives.toml` cut and remove the ring of prim_cc_zcd and must be caught by it.
+`tools/guardring_check GDS CELL LIST` is the project's own check of guard rings, which extraction cannot see. The list, one per cell in `layout/rings/CELL.rings`, holds one protected group a line as `GROUP RING NET DEVICES...`, where RING is `p` (p+ tap in the substrate) or `n` (n+ tap in n-well) and DEVICES are glob patterns on the instance names of the generator devices. A group passes when its gates lie inside a ring that is closed on tap, li1 and met1, joined by licon and mcon along every side as section 6.7 gives, and on the labelled net NET. An optional fourth argument names the rule table (default `lib/rules_sky130.tcl`). The check prints a line for each group and exits non-zero on a failed group or on any input it cannot read. The faults guard_ring_open and guard_ring_missing of `signoff/primitives.toml` cut and remove the ring of prim_cc_zcd and must be caught by it. The patches `tests/faults/zcd_guard_ring_open.patch` and `tests/faults/zcd_guard_ring_missing.patch` cut and remove the ring around the whole zcd cell in the same way.
 
 The plan studies run outside CI with `tclsh benches/studies/run_studies.tcl` after `make sizing`. Two studies read the extracted rc_core of a sign-off run of rcdd_dac. `tclsh benches/studies/x_load.tcl --netlist FILE --header FILE --out DIR` splits the load on X and Z by element, and `tclsh benches/studies/rc_crossings.tcl` runs the rc testbench, with the tied-junction double count removed, at the two crossings of transistors against passives and at ss and ff with the extracted wiring scaled by the MiM factor of the corner.
 
