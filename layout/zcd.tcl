@@ -474,6 +474,7 @@ set free_x 0.0
 foreach {name size top bottom over side} $top_mims {
     set plan [mim_array::preview 0 0 -w $size -l $size -name $name]
     lassign [dict get $plan bbox] - - width height
+    set exit_x [draw::centre_x [dict get $plan tops top box]]
     if {$side eq "free"} {
         set mim_x [expr {$free_x + $trim_gap}]
         set trim [trim_cap $mim_x [expr {$mim_y + $trim_lift}] $size]
@@ -484,10 +485,13 @@ foreach {name size top bottom over side} $top_mims {
     } else {
         set centres [lmap cell $over {dict get $cells $cell centre}]
         set axis [expr {([lindex $centres 0] + [lindex $centres end]) / 2.0}]
+        # The two arrays of a pair are the same, so they are set with
+        # their exits mirrored about the axis.
+        set reach [expr {($width + $mim_axis_gap) / 2.0}]
         if {$side eq "left"} {
-            set mim_x [draw::snap [expr {$axis - $mim_axis_gap / 2.0 - $width}]]
+            set mim_x [draw::snap [expr {$axis - $reach - $exit_x}]]
         } else {
-            set mim_x [draw::snap [expr {$axis + $mim_axis_gap / 2.0}]]
+            set mim_x [draw::snap [expr {$axis + $reach - $exit_x}]]
         }
     }
     if {$mim_x < $free_x} {
