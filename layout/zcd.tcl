@@ -25,7 +25,7 @@ set ring_clearance 1.0
 set mim_gap        2.0
 set mim_over_gap   1.0
 set mim_axis_gap   1.6
-set ct_size        1.0
+set ct_size        1.85
 set trim_gap       2.0
 set trim_lift      1.5
 
