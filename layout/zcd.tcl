@@ -13,7 +13,7 @@ layout_begin zcd
 # rows and channel
 set device_gap     0.48
 set block_gap      1.0
-set channel_tracks 14
+set channel_tracks 12
 set track_pitch    0.7
 set track_width    0.40
 set channel_margin 0.6
@@ -22,7 +22,7 @@ set rail_height    0.2
 set ring_clearance 1.0
 
 # MiM rows
-set mim_gap        2.0
+set mim_gap        2.4
 set mim_over_gap   1.0
 set mim_axis_gap   1.6
 set ct_size        1.85
@@ -117,7 +117,7 @@ set top_row {
     n7pa  1.68 0.15 1 s4    {VDD n7m}        left
     n7pb  1.68 0.15 1 STORE {n7m s7}         left
     sgp   0.84 0.15 1 s1    {IBIAS GP}       left
-    sge   2.0  0.15 1 s1    {GP GN}          left
+    sge   2.0  0.15 1 s1    {GP GN}          both
     sgn   0.84 0.15 1 s1    {GN IBIAS}       right
     load  r2  0.69 5.2  {o2p o2n}   {m2b m2a}
     load  r1  0.69 3.45 {o1n o1p}   {pair}
@@ -125,18 +125,19 @@ set top_row {
     load  rb  0.35 3.25 {IBIAS NB}  {}
 }
 
-# MiM arrays above the PMOS row: name size top bottom centre-cells side
+# MiM arrays above the PMOS row: name size top bottom centre-cells side,
+# where a free array is set right of the array it names
 set top_mims [list \
-    cca 4.5      SAI o3p {azan azbn} left \
-    ccb 4.5      SBI o3n {azan azbn} right \
-    ct  $ct_size GP  VSS {}          free \
     cp  8.0      GP  Z   {pair}      left \
-    cr  8.0      GN  RP  {pair}      right]
+    cr  8.0      GN  RP  {pair}      right \
+    ct  $ct_size GP  VSS cr          free]
 
-# MiM arrays below the NMOS row
+# MiM arrays below the NMOS row, same columns
 set bottom_mims {
-    cb  10.0 IBIAS VSS {mb t2}
-    cn  10.0 NB    VSS {t1}
+    cca 4.5  SAI   o3p {azan azbn} left
+    ccb 4.5  SBI   o3n {azan azbn} right
+    cb  10.0 IBIAS VSS {mb t2}     centre
+    cn  10.0 NB    VSS {t1}        centre
 }
 
 # symmetric nets that share a track
@@ -146,6 +147,17 @@ set track_pairs {
 
 # ports on the channel tracks
 set track_ports {VREF2 CLK1 CLK2 STORE IBIAS VC}
+
+# nets below the NMOS row, in lanes from the row down
+set lane_nets  {o3n o3p}
+set lane_first 0.9
+
+# Analog tracks keep one track clear of any switching track beside them.
+set quiet_nets {GP GN RP o1p o1n o2p o2n o3p o3n SAI SBI}
+set loud_nets {
+    s1 s2 s3 s4 s7 STORE CLK1 CLK2 c1b d1 d2 d3 ARM A1 B1 MM Q VCB VC SA SB
+    lam1 lam2 lbm1 lbm2 lmm1 lmm2 lqm1 n7m
+}
 
 # ------------------------------------------------------------------
 # rule values
@@ -229,20 +241,28 @@ proc mos_cell {name kind w l nf gate stripes side x row_y} {
         }
     }
 
-    # gate bar and its pin beside the outer stripe
+    # Gate bar and its pin beside the outer stripe. A gate between two
+    # sensitive stripes gets a pin on each side, so that each stripe
+    # riser runs beside one gate riser.
     set gates [lmap offset [dict get $fingers gates] {expr {$cx + $offset}}]
-    if {$side eq "left"} {
+    set bar_x1 [expr {[lindex $gates 0] - 0.145}]
+    set bar_x2 [expr {[lindex $gates end] + 0.145}]
+    set gate_pins {}
+    if {$side in {left both}} {
         set pin_x [expr {$cx + [lindex $offsets 0] - $gate_offset}]
         set bar_x1 [expr {$pin_x - 0.16}]
-        set bar_x2 [expr {[lindex $gates end] + 0.145}]
-    } else {
+        lappend gate_pins $pin_x
+    }
+    if {$side in {right both}} {
         set pin_x [expr {$cx + [lindex $offsets end] + $gate_offset}]
-        set bar_x1 [expr {[lindex $gates 0] - 0.145}]
         set bar_x2 [expr {$pin_x + 0.16}]
+        lappend gate_pins $pin_x
     }
     draw::paint metal1 $bar_x1 [expr {$pad_y - 0.13}] $bar_x2 [expr {$pad_y + 0.13}]
-    draw::paint via1 [expr {$pin_x - 0.13}] [expr {$pad_y - 0.13}] [expr {$pin_x + 0.13}] [expr {$pad_y + 0.13}]
-    add_pin $gate $pin_x $pad_y $pin_side metal2
+    foreach pin_x $gate_pins {
+        draw::paint via1 [expr {$pin_x - 0.13}] [expr {$pad_y - 0.13}] [expr {$pin_x + 0.13}] [expr {$pad_y + 0.13}]
+        add_pin $gate $pin_x $pad_y $pin_side metal2
+    }
 
     return [dict create ring [list $ring_x1 $ring_y1 $ring_x2 $ring_y2] \
         bbox [dict get $placed bbox] centre $cx]
@@ -476,11 +496,10 @@ foreach {name size top bottom over side} $top_mims {
     lassign [dict get $plan bbox] - - width height
     set exit_x [draw::centre_x [dict get $plan tops top box]]
     if {$side eq "free"} {
-        set mim_x [expr {$free_x + $trim_gap}]
+        set mim_x [draw::snap [expr {[lindex [dict get $mim_cells $over bbox] 2] + $trim_gap}]]
         set trim [trim_cap $mim_x [expr {$mim_y + $trim_lift}] $size]
         add_pin $top [dict get $trim top_x] [dict get $trim top_y] top metal4
         add_pin $bottom [dict get $trim bottom_x] [dict get $trim bottom_y] top metal4
-        set free_x [lindex [dict get $trim bbox] 2]
         continue
     } else {
         set centres [lmap cell $over {dict get $cells $cell centre}]
@@ -513,13 +532,19 @@ foreach {name size top bottom over side} $top_mims {
 
 set mim_low [expr {-$mim_gap}]
 set free_x -1e9
-foreach {name size top bottom over} $bottom_mims {
+set lane_ends [dict create]
+foreach {name size top bottom over side} $bottom_mims {
     set plan [mim_array::preview 0 0 -w $size -l $size -exit top -name $name]
     lassign [dict get $plan bbox] - - width height
     set exit_x [draw::centre_x [dict get $plan tops top box]]
     set centres [lmap cell $over {dict get $cells $cell centre}]
     set axis [expr {([lindex $centres 0] + [lindex $centres end]) / 2.0}]
-    set mim_x [draw::snap [expr {$axis - $exit_x}]]
+    set reach [expr {($width + $mim_axis_gap) / 2.0}]
+    switch $side {
+        left    { set mim_x [draw::snap [expr {$axis - $reach - $exit_x}]] }
+        right   { set mim_x [draw::snap [expr {$axis + $reach - $exit_x}]] }
+        default { set mim_x [draw::snap [expr {$axis - $exit_x}]] }
+    }
     if {$mim_x < $free_x + $block_gap} {
         set mim_x [expr {$free_x + $block_gap}]
     }
@@ -531,9 +556,38 @@ foreach {name size top bottom over} $bottom_mims {
     set corner_y [expr {($frame_y1 + $frame_y2) / 2.0}]
     draw::paint via3 [expr {$corner_x - $via3 / 2.0}] [expr {$corner_y - $via3 / 2.0}] \
         [expr {$corner_x + $via3 / 2.0}] [expr {$corner_y + $via3 / 2.0}]
-    add_pin $bottom $corner_x $corner_y bottom metal4
+    set lane [lsearch -exact $lane_nets $bottom]
+    if {$lane >= 0} {
+        set lane_y [expr {-$lane_first - $lane * $track_pitch}]
+        draw::paint metal4 [expr {$corner_x - $drop_width / 2.0}] [expr {$corner_y - $drop_width / 2.0}] \
+            [expr {$corner_x + $drop_width / 2.0}] [expr {$lane_y + $drop_width / 2.0}]
+        draw::paint via3 [expr {$corner_x - $via3 / 2.0}] [expr {$lane_y - $via3 / 2.0}] \
+            [expr {$corner_x + $via3 / 2.0}] [expr {$lane_y + $via3 / 2.0}]
+        dict set lane_ends $bottom $corner_x
+    } else {
+        add_pin $bottom $corner_x $corner_y bottom metal4
+    }
     dict set mim_cells $name $mim
     set free_x [lindex [dict get $mim bbox] 2]
+}
+
+# ------------------------------------------------------------------
+# lanes below the NMOS row
+# ------------------------------------------------------------------
+
+# Each lane rises to the channel past the right end of the row, the
+# lower lane outermost, so no lane crosses a drop of the other.
+set lane 0
+foreach net $lane_nets {
+    set lane_y [expr {-$lane_first - $lane * $track_pitch}]
+    set rise_x [expr {$bottom_x2 + 1.0 + $lane * $drop_pitch}]
+    set end_x [dict get $lane_ends $net]
+    draw::paint metal3 [expr {$end_x - $track_width / 2.0}] [expr {$lane_y - $track_width / 2.0}] \
+        [expr {$rise_x + $track_width / 2.0}] [expr {$lane_y + $track_width / 2.0}]
+    draw::paint via3 [expr {$rise_x - $via3 / 2.0}] [expr {$lane_y - $via3 / 2.0}] \
+        [expr {$rise_x + $via3 / 2.0}] [expr {$lane_y + $via3 / 2.0}]
+    add_pin $net $rise_x $lane_y bottom metal4
+    incr lane
 }
 
 # ------------------------------------------------------------------
@@ -606,6 +660,13 @@ foreach pair $track_pairs {
         dict set partner $second $first
     }
 }
+set beside [dict create]
+foreach net $quiet_nets {
+    dict set beside $net $loud_nets
+}
+foreach net $loud_nets {
+    dict set beside $net $quiet_nets
+}
 set waiting [lsort [dict keys $spans]]
 set track_of [dict create]
 set urgent {}
@@ -662,6 +723,18 @@ while {[llength $waiting]} {
             foreach span $used {
                 lassign $span used_low used_high
                 if {$low < $used_high + [draw::rule met3.space] && $high > $used_low - [draw::rule met3.space]} {
+                    set fits 0
+                }
+            }
+            if {[dict exists $beside $member]} {
+                set clash [dict get $beside $member]
+            } else {
+                set clash {}
+            }
+            foreach {other other_track} $track_of {
+                if {$other ni $clash || $other_track != $track - 1} { continue }
+                lassign [dict get $spans $other] other_low other_high
+                if {$low < $other_high + $track_pitch && $high > $other_low - $track_pitch} {
                     set fits 0
                 }
             }

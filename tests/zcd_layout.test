@@ -67,23 +67,23 @@ test zcd-layout-clean {the drawn script builds and reports the tracks it used} -
     copy_project $scratch
 } -body {
     lassign [build_zcd $scratch] status output gds
-    list $status $gds [regexp {zcd: 13 of 14 channel tracks used} $output]
+    list $status $gds [regexp {zcd: 11 of 12 channel tracks used} $output]
 } -result {0 1 1}
 
 test zcd-layout-channel-exact {a channel of exactly the used tracks builds} -constraints magic -setup {
     copy_project $scratch
-    set_value $scratch channel_tracks 13
+    set_value $scratch channel_tracks 11
 } -body {
     lassign [build_zcd $scratch] status output gds
-    list $status $gds [regexp {zcd: 13 of 13 channel tracks used} $output]
+    list $status $gds [regexp {zcd: 11 of 11 channel tracks used} $output]
 } -result {0 1 1}
 
 test zcd-layout-channel-short {a channel one track short fails and writes no GDS} -constraints magic -setup {
     copy_project $scratch
-    set_value $scratch channel_tracks 12
+    set_value $scratch channel_tracks 10
 } -body {
     lassign [build_zcd $scratch] status output gds
-    list $status $gds [regexp {the channel needs more than 12 tracks} $output]
+    list $status $gds [regexp {the channel needs more than 10 tracks} $output]
 } -result {1 0 1}
 
 test zcd-layout-top-row-short {a PMOS row too low for the loads fails} -constraints magic -setup {
