@@ -13,21 +13,22 @@ XCB   IBIAS VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCN   NB    VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * storage sequence: input switches, then auto-zero, then the
-* reference plate, one gate apart
-XI1P s1    STORE VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XI1N s1    STORE VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XI2P s2    s1    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XI2N s2    s1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XI3P s3    s2    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XI3N s3    s2    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XI4P s4    s3    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XI4N s4    s3    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN7PA n7m   s4    VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XN7PB s7    STORE n7m  VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XN7NA s7    s4    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN7NB s7    STORE VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XI8P c1b   CLK1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XI8N c1b   CLK1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* reference plate, one gate apart. The gates are three times minimum
+* because each drives some 25 fF of wiring across the cell.
+XI1P s1    STORE VDD  VDD  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+XI1N s1    STORE VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XI2P s2    s1    VDD  VDD  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+XI2N s2    s1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XI3P s3    s2    VDD  VDD  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+XI3N s3    s2    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XI4P s4    s3    VDD  VDD  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+XI4N s4    s3    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XN7PA n7m   s4    VDD  VDD  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15
+XN7PB s7    STORE n7m  VDD  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15
+XN7NA s7    s4    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XN7NB s7    STORE VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XI8P c1b   CLK1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+XI8N c1b   CLK1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 
 * input capacitors, gate side on the top plate
 XCP   GP    Z     sky130_fd_pr__cap_mim_m3_1 w=8 l=8
