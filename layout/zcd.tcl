@@ -63,13 +63,13 @@ set bottom_row {
     d3n   0.42 1.0  1 d2    {d3 VSS}         left
     d2n   0.42 1.0  1 d1    {d2 VSS}         left
     d1n   0.42 1.0  1 CLK2  {d1 VSS}         left
-    i8n   0.42 0.15 1 CLK1  {c1b VSS}        left
-    i1n   0.42 0.15 1 STORE {s1 VSS}         left
-    i2n   0.42 0.15 1 s1    {s2 VSS}         left
-    i3n   0.42 0.15 1 s2    {s3 VSS}         left
-    i4n   0.42 0.15 1 s3    {s4 VSS}         left
-    n7na  0.42 0.15 1 s4    {s7 VSS}         left
-    n7nb  0.42 0.15 1 STORE {VSS s7}         left
+    i8n   1.26 0.15 1 CLK1  {c1b VSS}        left
+    i1n   1.26 0.15 1 STORE {s1 VSS}         left
+    i2n   1.26 0.15 1 s1    {s2 VSS}         left
+    i3n   1.26 0.15 1 s2    {s3 VSS}         left
+    i4n   1.26 0.15 1 s3    {s4 VSS}         left
+    n7na  0.84 0.15 1 s4    {s7 VSS}         left
+    n7nb  0.84 0.15 1 STORE {VSS s7}         left
     sr0   0.84 0.15 1 s4    {RP VSS}         left
     sr2   0.84 0.15 1 s7    {RP VREF2}       left
     feed  VSS
@@ -109,13 +109,13 @@ set top_row {
     d3p   0.42 1.0  1 d2    {d3 VDD}         left
     d2p   0.42 1.0  1 d1    {d2 VDD}         left
     d1p   0.42 1.0  1 CLK2  {d1 VDD}         left
-    i8p   0.84 0.15 1 CLK1  {c1b VDD}        left
-    i1p   0.84 0.15 1 STORE {s1 VDD}         left
-    i2p   0.84 0.15 1 s1    {s2 VDD}         left
-    i3p   0.84 0.15 1 s2    {s3 VDD}         left
-    i4p   0.84 0.15 1 s3    {s4 VDD}         left
-    n7pa  1.68 0.15 1 s4    {VDD n7m}        left
-    n7pb  1.68 0.15 1 STORE {n7m s7}         left
+    i8p   2.52 0.15 1 CLK1  {c1b VDD}        left
+    i1p   2.52 0.15 1 STORE {s1 VDD}         left
+    i2p   2.52 0.15 1 s1    {s2 VDD}         left
+    i3p   2.52 0.15 1 s2    {s3 VDD}         left
+    i4p   2.52 0.15 1 s3    {s4 VDD}         left
+    n7pa  3.36 0.15 1 s4    {VDD n7m}        left
+    n7pb  3.36 0.15 1 STORE {n7m s7}         left
     sgp   0.84 0.15 1 s1    {IBIAS GP}       left
     sge   2.0  0.15 1 s1    {GP GN}          both
     sgn   0.84 0.15 1 s1    {GN IBIAS}       right
