@@ -19,6 +19,8 @@ set track_width    0.40
 set channel_margin 0.6
 set top_row_height 12.0
 set rail_height    0.2
+set rail_strap     0.6
+set nmos_height    7.3
 set ring_clearance 1.0
 
 # MiM rows
@@ -50,19 +52,19 @@ set bottom_row {
     lan3  1.26 0.15 1 B1    {VSS lam2}       left
     lan2  1.26 0.15 1 c1b   {lam2 lam1}      left
     lan1  1.26 0.15 1 SA    {lam1 A1}        left
-    sa2n  0.42 0.15 1 SAM   {SA VSS}         left
+    sa2n  0.42 0.15 1 SAM   {VSS SA}         left
     sa1n  0.42 0.15 1 SAI   {VSS SAM}        left
     azan  0.84 0.15 1 s4    {SAM SAI}        left
     azbn  0.84 0.15 1 s4    {SBI SBM}        right
     sb1n  0.42 0.15 1 SBI   {SBM VSS}        right
-    sb2n  0.42 0.15 1 SBM   {VSS SB}         right
+    sb2n  0.42 0.15 1 SBM   {SB VSS}         right
     lbn1  1.26 0.15 1 SB    {B1 lbm1}        right
     lbn2  1.26 0.15 1 ARM   {lbm1 lbm2}      right
     lbn3  1.26 0.15 1 c1b   {lbm2 VSS}       right
-    d4n   0.42 1.0  1 d3    {ARM VSS}        left
-    d3n   0.42 1.0  1 d2    {d3 VSS}         left
-    d2n   0.42 1.0  1 d1    {d2 VSS}         left
-    d1n   0.42 1.0  1 CLK2  {d1 VSS}         left
+    d4n   0.42 1.0  1 d3    {ARM VSS}        right
+    d3n   0.42 1.0  1 d2    {d3 VSS}         right
+    d2n   0.42 1.0  1 d1    {d2 VSS}         right
+    d1n   0.42 1.0  1 CLK2  {d1 VSS}         right
     i8n   1.26 0.15 1 CLK1  {c1b VSS}        left
     i1n   1.26 0.15 1 STORE {s1 VSS}         left
     i2n   1.26 0.15 1 s1    {s2 VSS}         left
@@ -70,8 +72,8 @@ set bottom_row {
     i4n   1.26 0.15 1 s3    {s4 VSS}         left
     n7na  0.84 0.15 1 s4    {s7 VSS}         left
     n7nb  0.84 0.15 1 STORE {VSS s7}         left
-    sr0   0.84 0.15 1 s4    {RP VSS}         left
-    sr2   0.84 0.15 1 s7    {RP VREF2}       left
+    sr0   0.84 0.15 1 s4    {VSS RP}         left
+    sr2   0.84 0.15 1 s7    {RP VREF2}       right
     feed  VSS
     mb    2.0  0.5  2 NB    {VSS NB VSS}     left
     t2    2.0  0.5  3 NB    {VSS t2 VSS t2}  left
@@ -96,19 +98,19 @@ set top_row {
     lap3  0.84 0.15 1 B1    {VDD A1}         left
     lap2  0.84 0.15 1 c1b   {A1 VDD}         left
     lap1  0.84 0.15 1 SA    {VDD A1}         left
-    sa2p  0.84 0.15 1 SAM   {SA VDD}         left
+    sa2p  0.84 0.15 1 SAM   {VDD SA}         left
     sa1p  0.84 0.15 1 SAI   {VDD SAM}        left
     azap  0.84 0.15 1 s3    {SAM SAI}        left
     azbp  0.84 0.15 1 s3    {SBI SBM}        right
     sb1p  0.84 0.15 1 SBI   {SBM VDD}        right
-    sb2p  0.84 0.15 1 SBM   {VDD SB}         right
+    sb2p  0.84 0.15 1 SBM   {SB VDD}         right
     lbp1  0.84 0.15 1 SB    {B1 VDD}         right
     lbp2  0.84 0.15 1 ARM   {VDD B1}         right
     lbp3  0.84 0.15 1 c1b   {B1 VDD}         right
-    d4p   0.42 1.0  1 d3    {ARM VDD}        left
-    d3p   0.42 1.0  1 d2    {d3 VDD}         left
-    d2p   0.42 1.0  1 d1    {d2 VDD}         left
-    d1p   0.42 1.0  1 CLK2  {d1 VDD}         left
+    d4p   0.42 1.0  1 d3    {ARM VDD}        right
+    d3p   0.42 1.0  1 d2    {d3 VDD}         right
+    d2p   0.42 1.0  1 d1    {d2 VDD}         right
+    d1p   0.42 1.0  1 CLK2  {d1 VDD}         right
     i8p   2.52 0.15 1 CLK1  {c1b VDD}        left
     i1p   2.52 0.15 1 STORE {s1 VDD}         left
     i2p   2.52 0.15 1 s1    {s2 VDD}         left
@@ -197,9 +199,9 @@ proc mos_cell {name kind w l nf gate stripes side x row_y} {
     set placed [switch_measure $instance]
     lassign [dict get $placed ring] ring_x1 ring_y1 ring_x2 ring_y2
     if {$kind eq "nfet"} {
-        set shift_y [expr {$row_y - $ring_y1}]
-    } else {
         set shift_y [expr {$row_y - $ring_y2}]
+    } else {
+        set shift_y [expr {$row_y - $ring_y1}]
     }
     switch_shift $instance [expr {$x - $ring_x1}] $shift_y
     set placed [switch_measure $instance]
@@ -355,8 +357,18 @@ while {[llength $entries]} {
     }
     lassign $entries name w l nf gate stripes side
     set entries [lrange $entries 7 end]
-    set cell [mos_cell $name nfet $w $l $nf $gate $stripes $side $x $row_y]
+    set cell [mos_cell $name nfet $w $l $nf $gate $stripes $side $x [expr {$row_y + $nmos_height}]]
     dict set cells $name $cell
+
+    # The NMOS hangs from the top of the row to keep its risers short, so
+    # its ring is strapped down to the VSS rail.
+    lassign [dict get $cell ring] - ring_y1
+    if {$ring_y1 < $row_y} {
+        error "zcd: $name reaches below the VSS rail, raise nmos_height"
+    }
+    set strap_x [dict get $cell centre]
+    draw::paint metal1 [expr {$strap_x - $rail_strap / 2.0}] $row_y \
+        [expr {$strap_x + $rail_strap / 2.0}] [expr {$ring_y1 + 0.23}]
     lappend bottom_cells $name
     set x [expr {[lindex [dict get $cell ring] 2] + $device_gap}]
 }
@@ -374,6 +386,7 @@ foreach name $bottom_cells {
 set channel_y1 [expr {$bottom_top + $channel_margin}]
 set channel_y2 [expr {$channel_y1 + $channel_tracks * $track_pitch}]
 set top_y [expr {$channel_y2 + $channel_margin + $top_row_height}]
+set pmos_y [expr {$channel_y2 + $channel_margin}]
 
 # ------------------------------------------------------------------
 # PMOS and load row
@@ -440,8 +453,15 @@ while {[llength $entries]} {
     }
     lassign $entries name w l nf gate stripes side
     set entries [lrange $entries 7 end]
-    set cell [mos_cell $name pfet $w $l $nf $gate $stripes $side $x [expr {$top_y - 0.115}]]
+    set cell [mos_cell $name pfet $w $l $nf $gate $stripes $side $x $pmos_y]
     dict set cells $name $cell
+
+    # The PMOS sits on the channel to keep its risers short, so its ring
+    # is strapped up to the VDD rail.
+    lassign [dict get $cell ring] ring_x1 - ring_x2 ring_y2
+    set strap_x [dict get $cell centre]
+    draw::paint metal1 [expr {$strap_x - $rail_strap / 2.0}] [expr {$ring_y2 - 0.23}] \
+        [expr {$strap_x + $rail_strap / 2.0}] $top_y
     lappend top_cells $name
     set x [expr {[lindex [dict get $cell ring] 2] + $device_gap}]
 }
@@ -486,9 +506,15 @@ proc trim_cap {x y size} {
         bbox [draw::box $plate_x1 $plate_y1 $plate_x2 $plate_y2]]
 }
 
-# The upper arrays lie over the PMOS row, whose wiring stays on metal1
-# and metal2, and keep clear of the channel metal3.
-set mim_y [expr {$channel_y2 + $mim_over_gap}]
+# The upper arrays sit above the PMOS row, so that no switching riser
+# runs under an input capacitor.
+set pmos_top $pmos_y
+foreach name $top_cells {
+    if {[dict exists $cells $name ring]} {
+        set pmos_top [expr {max($pmos_top, [lindex [dict get $cells $name ring] 3])}]
+    }
+}
+set mim_y [expr {$pmos_top + $mim_over_gap}]
 set mim_cells [dict create]
 set free_x 0.0
 foreach {name size top bottom over side} $top_mims {
