@@ -105,7 +105,7 @@ set top_row {
     sb1p  0.84 0.15 1 SBI   {SBM VDD}        right
     sb2p  0.84 0.15 1 SBM   {SB VDD}         right
     lbp1  0.84 0.15 1 SB    {B1 VDD}         right
-    lbp2  0.84 0.15 1 ARM   {VDD B1}         right
+    lbp2  0.84 0.15 1 ARM   {B1 VDD}         right
     lbp3  0.84 0.15 1 c1b   {B1 VDD}         right
     d4p   0.42 1.0  1 d3    {ARM VDD}        right
     d3p   0.42 1.0  1 d2    {d3 VDD}         right
