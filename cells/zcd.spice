@@ -14,7 +14,7 @@ XCN   NB    VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * storage sequence: input switches, then auto-zero, then the
 * reference plate, one gate apart. The gates are three times minimum
-* because each drives some 25 fF of wiring across the cell.
+* because each drives a track that runs across the whole cell.
 XI1P s1    STORE VDD  VDD  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
 XI1N s1    STORE VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XI2P s2    s1    VDD  VDD  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15

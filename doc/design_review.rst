@@ -5,7 +5,7 @@ Design Review of the RCDD Feedback DAC
 1. Findings
 ===========
 
-The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and R13 to R18 from the review that followed the first sign-off runs of rc_core. P1 to P3 were found while the project built rc_core and the sizing script, P4 while it built rc_core again for revision 3, and P5 to P7 while it built the primitives of the library. Q1 to Q9 are defects of the first work on main, found in the review of that work, and Q10 was found by running ``make`` on a clean clone while they were mended. S1 to S7 come from the review of main at 46d031b, which reran the rc_core figures with a second simulation, drew random faults against the guard-ring check and read the primitives as a designer would. Each of S1 to S7 has a test, a row or a recorded run that fails on 46d031b. Each is covered by a test; Q4 says where the test passes on the code as it first landed.
+The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and R13 to R18 from the review that followed the first sign-off runs of rc_core. P1 to P3 were found while the project built rc_core and the sizing script, P4 while it built rc_core again for revision 3, and P5 to P7 while it built the primitives of the library. Q1 to Q9 are defects of the first work on main, found in the review of that work, and Q10 was found by running ``make`` on a clean clone while they were mended. R19 to R28 come from the review of revision 4 of the plan, and Z1 to Z6 were found while the zcd was built. S1 to S7 come from the review of main at 46d031b, which reran the rc_core figures with a second simulation, drew random faults against the guard-ring check and read the primitives as a designer would. Each of S1 to S7 has a test, a row or a recorded run that fails on 46d031b. Each is covered by a test; Q4 says where the test passes on the code as it first landed.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - A PMOS pair at VREF2 of 0.6 V has no headroom at ss, 1.62 V, 85 C, and an NMOS pair needs 0.75 V or more.
      - high
      - VREF1 and VREF2 of 0.4 V and 0.2 V, PMOS pair of short L with its well on the common source, inequality checked with the kit threshold at every corner and crossing by the sizing script.
-     - ``tests/sizing.test`` 3.1 to 3.5 (the inequality at ss, a case just past it, the flag over all conditions). The zcd rows at ss are not built yet.
+     - Superseded by R19. The PMOS inequality gave way to the tail headroom of the NMOS input, ``tests/sizing.test`` 3.1 to 3.11. The zcd_tail_margin row holds 424 mV at tt, 393 mV at ss and 444 mV at ff on the drawn zcd in ``signoff run signoff/rcdd_dac.toml`` of 2026-12-23.
    * - R2
      - Transmission gates at 0.9 V sit in their dead band at 1.62 V, so a usable R_on costs large devices and mismatch.
      - high
@@ -35,7 +35,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - One ZCD stage integrates the slow ramp, so its end delay exceeds its step delay by 0.57 to 0.70 ns at ss.
      - high
      - A cascade of low-gain stages, with zcd rows for ramp delay, skew and current.
-     - Primitive part: the tails come from the cascode mirror prim_cm_tail (PMOS, 10 uA in, 50 uA out), whose rows cm_tail_ratio_error and cm_tail_rout in ``signoff run signoff/primitives.toml`` of 2026-12-22 give -0.108 % and 4.54 Mohm at ss with the output 0.5 V below VDD (primitives report, section 2.2), and ``tests/mirror.test`` mirror-rout-hand checks the output resistance against g_m r_o r_o. The zcd rows are not covered yet, zcd is not built.
+     - The zcd_delay row (ramp delay less step delay within +-1.0 % of T_d). On the schematic it read +0.61 %, +0.59 % and -0.61 % at tt, ss and ff before the storage gates were resized, behind the extracted rc_core, and +0.80 %, +1.42 % and -0.55 % after (``signoff sim signoff/rcdd_dac.toml zcd_delay --schematic`` of 2026-12-23, rc_core from its schematic). The drawn zcd misses it (Z1, Z2), listed in ``signoff/pending``. ``tests/zcd_lag.test`` lag-tt compares the preamplifier ramp lag (212 ps at tt) with its group delay, the sum of the stage time constants (221 ps).
    * - R5
      - The plan's corner factors left out the MiM dw term and the sheet-dependent tc1, so beta at ss had no margin.
      - high
@@ -100,12 +100,77 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - Offset storage in phase I conflicts with z held at VSS by S4.
      - high
      - The offset is stored at the reset level, with the reference input held at VSS in phase I and switched to VREF2 on the clk2 edge.
-     - Not covered yet, zcd is not built (``unbuilt:zcd``). The rc testbench already starts z at 0.3 V, so the reset by S4 is exercised (``tests/rc.test`` rc-driver-no-reset).
+     - The zcd stores its offset with Z and the reference plate at VSS and moves the plate to VREF2 after the storage (zcd report, section 2). The zcd_early_start row of the offset bench passes in 40 samples at tt on the drawn zcd, but the zcd_delay bench shows the drawn zcd starting before the Z step (Z1), so the case is not covered.
    * - R18
      - The charge budget did not add up at the new operating point. A ZCD skew of 100 ps is 3.8 % of T_d at ff, and the offset term was taken at the wrong start level.
      - medium
      - Every term is a share of the T_d of its corner, and the sizing script sums the design rules per corner. The offset term uses V0 = 0.366 V and the crossing slope counts C_z (33.80 mV/ns).
-     - ``tests/sizing.test`` 6.4 (systematic 2.5005 % fails), 6.5 (random 2.3011 % fails), 6.6, 6.9, 7.1 to 7.6 and 1.13. ``make sizing`` of 2026-12-22 gives 2.4045 % systematic at every corner and 1.8856 % random. The zcd rows are not built yet.
+     - The zcd rows of ``signoff/rcdd_dac.toml`` (zcd_delay, zcd_offset, zcd_noise, zcd_current) hold each term as a share of its corner's T_d. They are open on the drawn zcd (``signoff/pending``), and the offset and noise terms miss on the schematic too (Z3, Z4).
+   * - R19
+     - A PMOS input at 0.2 V has no tail headroom at slow-cold; ``make sizing`` printed the ss_cold margin as -0.168 V.
+     - high
+     - NMOS input pair behind MiM input capacitors with its gates reset to VB, the IBIAS pin. The sizing script takes VB, the pair source and every tail's drain-source and saturation voltages from ngspice operating points of the zcd schematic at every corner and crossing and asks for 50 mV above saturation. ``make sizing`` of 2026-12-23 gives VB of 1.066 V to 1.314 V and a least margin of 0.192 V (ss_fastpass, storage).
+     - ``tests/sizing.test`` 3.1 to 3.11 and 7.7 to 7.11. The zcd_tail_margin row on the drawn zcd (R1).
+   * - R20
+     - A stored threshold shift cannot cancel the spread of the ramp lag, because the start is a rising output edge and the end a falling one.
+     - high
+     - Two identical auto-zeroed slicers, A on o3p and B on o3n, set and reset the latch with rising edges. A MiM trim XCT on GP removes the common part as a fixed share of T_d (1.85 um, chosen from schematic runs at 1.0, 1.7, 1.8, 1.9 and 2.0 um).
+     - The zcd_delay row, open on the drawn zcd. On the schematic its spread over tt, ss and ff is 1.2 to 2.0 points of T_d (R4).
+   * - R24
+     - The latch can be set during the storage and fire at the clk2 edge.
+     - high
+     - The latch is reset while CLK1 is high, with the reset dominant, and the storage ends 0.5 ns before CLK1 falls.
+     - The zcd_early_start row (R17) and the start_before_step figure of zcd_delay, which is 1 on the drawn zcd (Z1).
+   * - R25
+     - Storing the offset after the first stage leaves the second stage's offset.
+     - high
+     - The offset of the whole preamplifier is held on XCCA and XCCB.
+     - The zcd_offset row, which misses (Z3).
+   * - R26
+     - zcd_inputs_swapped gives no pulse or two pulses instead of one that runs on.
+     - high
+     - Two fault entries, zcd_inputs_swapped on the zcd_delay row and zcd_inputs_swapped_pulses on zcd_pulses, planted in schematic and layout. The zcd_delay figures take a missing start or end at the window end and count every rise of VC.
+     - On the schematic both were caught (zcd_delay 109 % to 283 %, three pulses a cycle). On the drawn zcd both rows fail without the fault, so both entries are listed in ``signoff/pending``. ``tests/zcd_delay.test`` cycle-no-start, cycle-no-end, cycle-two-pulses, cycle-early-start and cycle-carried-over.
+   * - R27
+     - A cross-coupled latch adds one gate to one pulse edge.
+     - medium
+     - The end path holds one NAND3 more than the start path, which a falling VC needs. The common part is trimmed by XCT with the rest of the lag.
+     - The zcd_delay row at tt, ss and ff (R4), open on the drawn zcd.
+   * - R28
+     - A VB set for the crossing leaves the tail out of saturation during the storage.
+     - medium
+     - Single-device tails mirrored from NB, with VB 10 uA through two res_xhigh_po units above the diode.
+     - The sizing table in the storage and at the crossing (R19), and zcd_tail_margin, taken in the storage and at the end crossing on the drawn zcd (R1).
+   * - Z1
+     - The zcd schematic carries no junction areas, and the drawn cell adds 465 fF of wiring. The drawn zcd starts its pulse before the Z step and ends it late, 184.8 % at tt, 113.2 % at ss and 94.0 % at ff. Extracted with ground capacitance only it reads -0.66 %, +48.8 % and -10.9 %, and without any wiring +2.85 %, +5.91 % and +0.43 %. ARM never falls while CLK2 is low at ss, and the storage sequence ran about 1 ns late before its gates were resized.
+     - high
+     - Partly mended. The storage gates are three times minimum, and the arming chain and its wires were shortened (d1 to d3 at 3.6 fF). The slicers, the latch and the arming chain must be sized for the drawn load and the schematic given the junction areas of the layout. Not done.
+     - The zcd_delay, zcd_pulses and zcd_current rows on the drawn zcd, listed in ``signoff/pending`` with these figures.
+   * - Z2
+     - Wiring inside each slicer couples its own nodes. SAM to SAI 3.1 fF, SAM to SA 0.9 fF and SAM to the auto-zero gates up to 1.25 fF, across minimum inverters, and SAI to SA 0.6 fF, which closes a loop of positive feedback through o3p in the first layout.
+     - high
+     - The analog tracks were moved off the switching wiring (o1, o2 and o3 now see at most 0.03 fF of any switching net), Z and RP see the same switching nets within 0.28 fF, and GP and GN within 0.18 fF. The auto-zero switch columns still carry SAM beside SAI across the channel. A strap of SAM inside the row is the planned mend. Not done.
+     - As Z1.
+   * - Z3
+     - The offset storage leaves 2.28 mV of sigma at tt, 3.87 mV at ss and 3.44 mV at ff on the schematic against 0.75 mV. The slicer auto-zero does not settle in the 1.1 ns storage (up to 9.5 mV left on SAI), its switch charge is referred through a single-ended preamplifier gain of about 4, and stages 2 and 3 are stored up to 133 mV off balance.
+     - high
+     - Four attempts on the schematic are recorded in the zcd report, section 5. The best, with per-stage storage, two auto-zeroed inverters a slicer and doubled loads, reached 1.79 mV at tt but 3.52 mV at ss, with the zcd_delay row broken. The row needs a differential slicer whose own offset is stored, or a longer storage. This is a change of the block, left to a decision on the plan.
+     - The zcd_offset row, listed in ``signoff/pending``. ``tests/zcd_offset.test`` pelgrom-pair (first pair without storage 4.70 mV against the Pelgrom estimate 5.60 mV).
+   * - Z4
+     - The input-referred noise at the crossing is 762 uV at tt, 856 uV at ss and 654 uV at ff on the schematic against 300 uV. The first pair's g_m of 238 uS and the kit's excess channel noise (gamma about 1.3 at L 0.25 um) set 23 nV/rtHz at Z over a band to 1.67 GHz.
+     - high
+     - Two further attempts reached 715 uV (first stage at 40 uA, pair of 4 x 4 um) and 551 uV (doubled loads). Reaching 300 uV needs about six times the g_m, some 150 uA in the first stage alone, or a band six times narrower, which the ramp lag cannot take. Left to a decision on the budgets of sections 5.2 and 5.4 of the plan.
+     - The zcd_noise row, listed in ``signoff/pending``, and zcd_noise_hand (2.66, 2.82 and 2.52 on the schematic, 2.89, 3.06 and 2.73 on the drawn zcd).
+   * - Z5
+     - ngspice gives the body of res_xhigh_po no thermal noise, because it is a resistor whose value is an expression of its node voltages. One load unit gave 1.7 nV/rtHz against 13.4 nV/rtHz for 4kTR.
+     - medium
+     - The zcd_noise bench adds the missing noise as a current source across each load. Any later noise or jitter bench with R_d must do the same.
+     - ``tests/zcd_noise.test``. Without the injection the tt density at 200 MHz reads 20.7 nV/rtHz instead of 23.0.
+   * - Z6
+     - The drawn zcd is 12 228 um2, about four times the aim, because every MiM array carries a full ring of dummy units.
+     - medium
+     - None yet. MiM arrays without full dummy rings, or a floorplan that places the small capacitors beside their stages, are the mends. The area row of the DAC (20 000 um2) is not built yet.
+     - The zcd.area_um2 figure of ``signoff run signoff/rcdd_dac.toml`` of 2026-12-23.
    * - N1
      - The ZCD input offset is missing from the charge budget. The PMOS pair of the sizing file, 4 um by 0.18 um (0.72 um2 of gate, near the most that the 10 fF limit on node z leaves), has an offset sigma of 10.53 mV at tt over 40 mismatch samples, so at the crossing slope of 27.73 mV/ns 3 sigma moved the pulse end by 1139 ps, 22.8 % of the 5 ns T_d of revision 2. Both signs share the ZCD pulse, so polarity_mismatch cannot see it.
      - high

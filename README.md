@@ -9,15 +9,13 @@ The following table lists the cells of the DAC and where each one stands.
 | Cell      | Schematic | Layout | Sign-off                                                              |
 |-----------|-----------|--------|-----------------------------------------------------------------------|
 | rc_core   | yes       | yes    | drc, lvs, pex pass; rc row met at tt, ss, ff; extraction fault listed |
-| zcd       | yes       | yes    | drc, lvs, pex pass; benches listed in `signoff/pending`               |
+| zcd       | yes       | yes    | drc, lvs, pex pass; timing, offset and noise rows open                |
 | clkgen    | no        | no     | listed in `signoff/pending`                                           |
 | fbswitch  | no        | no     | listed in `signoff/pending`                                           |
 | rcdd_dac  | no        | no     | listed in `signoff/pending`                                           |
 | quantizer | no        | no     | listed in `signoff/pending`                                           |
 
-The zcd layout is 11 504 µm² in `signoff run signoff/rcdd_dac.toml --only drawn` of 2026-12-23, well above the 2000 µm² to 3000 µm² it was aimed at. The MiM arrays take most of it, because every array, even of one unit, is drawn inside a full ring of dummy units of its own size.
-
-The analog nets of the zcd are kept apart from its switching nets. The coupling capacitors lie below the slicers, where nothing is wired under them, and o3p and o3n run to them in two metal3 lanes below the NMOS row instead of through the channel. The channel router leaves one track clear between an analog track and a switching track that overlap. The summed wiring capacitance of o1, o2 and o3 to every latch, clock, delay and storage net is at most 0.03 fF in the extracted netlist of that run. The slicer nets are not yet clear (SAI to SA 0.94 fF, SAM to SAI 5.6 fF), and Z sees s1, s3 and n7m where RP does not, so zcd_delay still fails on the extracted cell.
+The zcd is drawn and clean in drc and lvs, and its guard ring passes the ring check, but it does not yet hold its timing on the extracted netlist. In `signoff run signoff/rcdd_dac.toml` of 2026-12-23 the drawn zcd starts its pulse before the Z step and ends it late at tt and ss, because its slicers, latch and arming chain are too weak for the 465 fF of wiring they drive and because the slicer nodes couple to each other. Its offset and noise rows miss on the schematic as well. The figures, the attempts and the second calculations are in `doc/zcd.rst`, and every open row is in `signoff/pending`. The zcd is 12 228 µm², about four times its aim, because every MiM array carries a full ring of dummy units.
 
 The seven primitives of the library are checked in `signoff/primitives.toml` at two parameter points each. The characterisation rows of the switches, the cascode mirror, the delay cell and the offset and balance rows of the input pairs are met at tt, ss and ff. The quantizer pair misses its three tail drop rows (the drop from VDD to its common source is below the 0.5 V that the cascode tail needs), so that run ends in SIGNOFF OPEN with the rows in `signoff/pending`. The figures are in `doc/primitives.rst`.
 
