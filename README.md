@@ -76,12 +76,12 @@ The folders of the repository are listed in the following table.
 
 ## 5. CI time
 
-The table gives the wall time of `.ci/run` on this machine (8 cores), run from a clean clone beside the shared folder with an empty HOME, once on all cores and once under `taskset -c 0,1`. The second run followed `git clean -xdf` of the same clone. Both runs ended with `383 passed, 0 failed`, primitives OPEN and rcdd_dac OPEN.
+The table gives the wall time of `.ci/run` on this machine (8 cores), run from a clean clone beside the shared folder with an empty HOME, once on all cores and once under `taskset -c 0,1`, each in a clone of its own. Both runs ended with `494 passed, 0 failed`, primitives OPEN and rcdd_dac OPEN. Under `taskset -c 0,1` the spec check of rcdd_dac took 2024 s of the 2339 s. It holds the 120 Monte Carlo runs of the zcd offset testbench, with two decks a run.
 
 | machine | date | commit | time |
 |---------|------|--------|------|
-| this machine, all 8 cores | 2026-12-23 | 79f18d9 | 135 s |
-| this machine, taskset -c 0,1 | 2026-12-23 | 79f18d9 | 192 s |
+| this machine, all 8 cores | 2026-12-23 | f97dc0a | 867 s |
+| this machine, taskset -c 0,1 | 2026-12-23 | f97dc0a | 2339 s |
 
 ## 6. Primitive procedures
 
