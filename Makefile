@@ -16,9 +16,9 @@ LIBRARY  := $(wildcard lib/*.tcl) layout/common.tcl
 CONFIGS  := primitives rcdd_dac
 RINGS    := $(wildcard layout/rings/*.rings)
 
-.PHONY: all sizing layouts rc test unit rings signoff tied clean
+.PHONY: all sizing layouts rc zcd test unit rings signoff tied clean
 
-all: layouts rc
+all: layouts rc zcd
 
 # ------------------------------------------------------------------
 # sizing
@@ -52,6 +52,9 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY) $(PARAMS)
 # A missed row is printed as a miss, and only a run that gave no figure fails
 rc: layouts
 	$(TCLSH) benches/sim_tt.tcl signoff/rcdd_dac.toml rc
+
+zcd: layouts
+	$(TCLSH) benches/sim_tt.tcl signoff/rcdd_dac.toml zcd_delay
 
 # ------------------------------------------------------------------
 # tests and sign-off

@@ -42,7 +42,7 @@ The sky130A PDK is read from `$PDK_ROOT` (default `/opt/pdk`). `signoff run sign
 
 ## 3. Commands
 
-`make` runs the sizing script, builds every layout into `build/` and runs the rc testbench at tt through `benches/sim_tt.tcl`, which prints the figures and each row as met or missed. A missed row is reported as a miss and `make` still exits 0, because the row stands in `signoff/pending`. A run that gives no figure, a layout script that fails in Magic and a sign-off error make it exit non-zero.
+`make` runs the sizing script, builds every layout into `build/` and runs the rc and zcd_delay testbenches at tt through `benches/sim_tt.tcl`, which prints the figures and each row as met or missed. A missed row is reported as a miss and `make` still exits 0, because the row stands in `signoff/pending`. A run that gives no figure, a layout script that fails in Magic and a sign-off error make it exit non-zero.
 
 `make test` runs the project's own tests (`tclsh tests/all.tcl`), the guard ring check of every cell with a ring list (`make rings`), `signoff run` for every configuration (`signoff/primitives.toml` and `signoff/rcdd_dac.toml`) and `make tied`. Magic 8.3.629 writes the whole diffusion of a net onto one terminal of a transistor whose source and drain are both on that net (the S1D dummy of rc_core on X), so `make tied` (`benches/rc_tied.tcl`) removes that double count from a copy of the extracted rc_core of the last sign-off run, runs the rc testbench on it at tt, ss and ff, prints its figure beside the one of the sign-off run and fails when the corrected one is outside the rc row. The fault stands in `signoff/pending` as a `tool:` row. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending`, prints the verdict of each configuration on a line of its own and closes with the count of the project's own tests that passed and failed. A configuration that ends neither in PASS nor in OPEN, or a `make test` that fails, adds a failure to that count.
 
