@@ -133,8 +133,9 @@ proc rc::z_width {times clk2 z vdd vref2 window} {
     return [dict create release $release rise $rise td [expr {$fall - $rise}] rose 1 fell 1]
 }
 
-# Reads wrdata output written with wr_singlescale and wr_vecnames
-proc rc::read_waveform {path names} {
+# Reads wrdata output written with wr_singlescale and wr_vecnames. The
+# scale is time, or frequency for an ac or noise plot.
+proc rc::read_waveform {path names {scale time}} {
     if {![file exists $path]} {
         error "waveform $path was not written"
     }
@@ -150,9 +151,9 @@ proc rc::read_waveform {path names} {
         }
         lappend columns $index
     }
-    set time_column [lsearch -exact $header time]
+    set time_column [lsearch -exact $header $scale]
     if {$time_column < 0} {
-        error "waveform $path has no time column"
+        error "waveform $path has no $scale column"
     }
     set times {}
     set data [lrepeat [llength $names] {}]

@@ -226,31 +226,12 @@ proc zcdnoise::noise_deck {header netlist body} {
 # results
 # ------------------------------------------------------------------
 
-# Reads wrdata output of the noise plot into spectrum rows
+# Reads wrdata output of the noise plot into spectrum rows of
+# frequency, output and input density
 proc zcdnoise::read_spectrum {path} {
-    if {![file exists $path]} {
-        error "spectrum $path was not written"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set columns {}
-    foreach name {frequency onoise_spectrum inoise_spectrum} {
-        set column [lsearch -exact $header $name]
-        if {$column < 0} {
-            error "spectrum $path has no column $name"
-        }
-        lappend columns $column
-    }
-    set spectrum {}
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $header]} {
-            error "spectrum $path has a short row: $line"
-        }
-        lappend spectrum [lmap column $columns {lindex $fields $column}]
-    }
+    lassign [rc::read_waveform $path {onoise_spectrum inoise_spectrum} frequency] \
+        frequencies outputs inputs
+    set spectrum [lmap f $frequencies o $outputs i $inputs {list $f $o $i}]
     trnoise::check_spectrum $spectrum
     return $spectrum
 }

@@ -69,26 +69,34 @@ test zcd-noise-1.1 {the wrdata spectrum is read in rows of frequency, output and
 
 test zcd-noise-1.2 {a missing spectrum file fails} -body {
     zcdnoise::read_spectrum [file join $cases no_such_spectrum.txt]
-} -returnCodes error -match glob -result {spectrum * was not written}
+} -returnCodes error -match glob -result {waveform * was not written}
 
 test zcd-noise-1.3 {a spectrum without its input column fails} -body {
     set text [regsub {inoise_spectrum} [case_text zcd_noise_spectrum.txt] {inoise}]
     zcdnoise::read_spectrum [makeFile $text spectrum.txt]
-} -returnCodes error -match glob -result {spectrum * has no column inoise_spectrum}
+} -returnCodes error -match glob -result {waveform * has no column inoise_spectrum}
 
 test zcd-noise-1.4 {a short row fails} -body {
     set text [regsub -line {  1.57729224e-07  2.04269521e-08 $} [case_text zcd_noise_spectrum.txt] {}]
     zcdnoise::read_spectrum [makeFile $text spectrum.txt]
-} -returnCodes error -match glob -result {spectrum * has a short row: *}
+} -returnCodes error -match glob -result {waveform * has a short row: *}
 
 test zcd-noise-1.5 {a density that is not a number fails} -body {
     set text [regsub {1.57729224e-07} [case_text zcd_noise_spectrum.txt] {nan}]
     zcdnoise::read_spectrum [makeFile $text spectrum.txt]
-} -returnCodes error -result {trnoise: spectrum row '1.00000000e+08 nan 2.04269521e-08' holds a value that is not a number}
+} -returnCodes error -match glob -result {waveform * has a value that is not a number: nan}
 
 test zcd-noise-1.6 {an empty spectrum fails} -body {
     zcdnoise::read_spectrum [makeFile " frequency       onoise_spectrum inoise_spectrum" spectrum.txt]
-} -returnCodes error -result {trnoise: the spectrum holds 0 points, at least 3 are needed}
+} -returnCodes error -match glob -result {waveform * holds fewer than two samples}
+
+test zcd-noise-1.5b {a spectrum row that is not a number fails the spectrum check} -body {
+    trnoise::check_spectrum {{1e6 1 1} {1e7 nan 1} {1e8 1 1}}
+} -returnCodes error -result {trnoise: spectrum row '1e7 nan 1' holds a value that is not a number}
+
+test zcd-noise-1.6b {a spectrum of two points fails the spectrum check} -body {
+    trnoise::check_spectrum {{1e6 1 1} {1e7 1 1}}
+} -returnCodes error -result {trnoise: the spectrum holds 2 points, at least 3 are needed}
 
 test zcd-noise-1.7 {frequencies that do not rise fail} -body {
     trnoise::check_spectrum {{1e6 1 1} {1e7 1 1} {1e7 1 1}}
