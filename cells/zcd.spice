@@ -98,15 +98,18 @@ XSB1N SBM   SBI   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSB2P SB    SBM   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XSB2N SB    SBM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
-* arming delay of the end slicer
-XD1P d1    CLK2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1
-XD1N d1    CLK2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
+* arming of the end slicer: ARM = NOR(d1, d3) is CLK2 and CLK2 delayed,
+* so it rises behind two slow inverters and falls one fast gate after CLK2
+XD1P d1    CLK2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XD1N d1    CLK2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XD2P d2    d1    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1
 XD2N d2    d1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XD3P d3    d2    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1
 XD3N d3    d2    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XD4P ARM   d3    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1
-XD4N ARM   d3    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XD4PA nar  d3    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XD4PB ARM  d1    nar  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XD4NA ARM  d3    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XD4NB ARM  d1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * latch, reset dominant and held while CLK1 is high
 XLAP1 A1    SA    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15

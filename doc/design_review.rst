@@ -142,10 +142,10 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - Single-device tails mirrored from NB, with VB 10 uA through two res_xhigh_po units above the diode.
      - The sizing table in the storage and at the crossing (R19), and zcd_tail_margin, taken in the storage and at the end crossing on the drawn zcd (R1).
    * - Z1
-     - The zcd schematic carries no junction areas, and the drawn cell adds 465 fF of wiring. The drawn zcd starts its pulse before the Z step and ends it late, 184.8 % at tt, 113.2 % at ss and 94.0 % at ff. Extracted with ground capacitance only it reads -0.66 %, +48.8 % and -10.9 %, and without any wiring +2.85 %, +5.91 % and +0.43 %. ARM never falls while CLK2 is low at ss, and the storage sequence ran about 1 ns late before its gates were resized.
+     - The zcd schematic carries no junction areas, and the drawn cell adds 465 fF of wiring. The drawn zcd started its pulse before the Z step and ended it late, 184.8 % at tt, 113.2 % at ss and 94.0 % at ff. Extracted with ground capacitance only it read -0.66 %, +48.8 % and -10.9 %, and without any wiring +2.85 %, +5.91 % and +0.43 %. ARM, CLK2 through four slow inverters, fell about 3 ns after CLK2 on the drawn cell, so it was still high at the next step and held the start back, and the storage sequence ran about 1 ns late before its gates were resized.
      - high
-     - Partly mended. The storage gates are three times minimum, and the arming chain and its wires were shortened (d1 to d3 at 3.6 fF). The slicers, the latch and the arming chain must be sized for the drawn load and the schematic given the junction areas of the layout. Not done.
-     - The zcd_delay, zcd_pulses and zcd_current rows on the drawn zcd, listed in ``signoff/pending`` with these figures.
+     - Partly mended. The storage gates are three times minimum. ARM is now NOR(d1, d3), which rises behind two slow inverters and falls 0.18 ns to 0.34 ns after CLK2, and the drawn zcd now starts after the step at tt and ff, with one pulse there. It still ends late, 112.1 % at tt, 113.2 % at ss (two pulses) and 87.9 % at ff, for the reasons of Z7. At ss the storage sequence ends 0.1 ns before the step (s7 at 22.02 ns against CLK2 at 22.13 ns), so RP moves to VREF2 while Z rises.
+     - The zcd_delay, zcd_pulses and zcd_current rows on the drawn zcd, listed in ``signoff/pending`` with these figures. ARM and s7 were read from the zcd_delay deck on the extracted cell.
    * - Z2
      - Wiring inside each slicer couples its own nodes. SAM to SAI 3.1 fF, SAM to SA 0.9 fF and SAM to the auto-zero gates up to 1.25 fF, across minimum inverters, and SAI to SA 0.6 fF, which closes a loop of positive feedback through o3p in the first layout.
      - high
@@ -167,10 +167,15 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - The zcd_noise bench adds the missing noise as a current source across each load. Any later noise or jitter bench with R_d must do the same.
      - ``tests/zcd_noise.test``. Without the injection the tt density at 200 MHz reads 20.7 nV/rtHz instead of 23.0.
    * - Z6
-     - The drawn zcd is 12 228 um2, about four times the aim, because every MiM array carries a full ring of dummy units.
+     - The drawn zcd is 12 262 um2, about ten times the 1 200 um2 of section 5.5 of the plan, because every MiM array carries a full ring of dummy units and every device sits in its own tap ring beside a routing channel.
      - medium
      - None yet. MiM arrays without full dummy rings, or a floorplan that places the small capacitors beside their stages, are the mends. The area row of the DAC (20 000 um2) is not built yet.
      - The zcd.area_um2 figure of ``signoff run signoff/rcdd_dac.toml`` of 2026-12-23.
+   * - Z7
+     - The storage of the drawn zcd does not settle within the 1.15 ns of STORE. The three stages settle with time constants of about 0.15 ns, 0.2 ns and 0.35 ns on the drawn cell. Z still falls through S4 of rc_core during the storage, and its current through XCP across the gate switches leaves GP up to 24 mV from GN. While o3p and o3n still move, the current through the coupling capacitors holds each auto-zeroed inverter off its trip point, so slicer B leaves the storage far from its trip and turns late on the ramp. The preamplifier gain of about 33 (hand estimate) times 3 sigma of the pair offset is more than stage 3 can swing.
+     - high
+     - Nine attempts on the drawn cell and one on the schematic are recorded in the zcd report, section 5: less gain with shorter loads, slicers beside stage 3, a wider equaliser, stronger or longer slicer inverters, larger coupling capacitors, a storage from the end of the previous cycle, and a stage 4 with diode and cross-coupled loads. None holds the row at all three corners. The best drawn figure with one pulse at every corner was 23.0 %, -15.6 % and -24.7 % (attempt D3, 19 505 um2). The mends change the block and its current: a preamplifier of lower gain and shorter time constants beside its slicers, a slicer whose storage does not rest on the g_m of a minimum inverter, and a storage sequence that ends well before the step at ss. Left to the next revision of the zcd.
+     - The zcd_delay row on the drawn zcd, listed in ``signoff/pending``. The attempts were run in the zcd_delay deck on scratch copies, outside CI.
    * - N1
      - The ZCD input offset is missing from the charge budget. The PMOS pair of the sizing file, 4 um by 0.18 um (0.72 um2 of gate, near the most that the 10 fF limit on node z leaves), has an offset sigma of 10.53 mV at tt over 40 mismatch samples, so at the crossing slope of 27.73 mV/ns 3 sigma moved the pulse end by 1139 ps, 22.8 % of the 5 ns T_d of revision 2. Both signs share the ZCD pulse, so polarity_mismatch cannot see it.
      - high

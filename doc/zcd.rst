@@ -7,7 +7,7 @@ zcd, the Zero-Crossing Detector
 
 The zcd ends the feedback pulse when Z, the sensed node of rc_core, falls back through VREF2. Both inputs reach an NMOS preamplifier through MiM capacitors, XCP from Z and XCR from the reference plate RP, whose gate side is reset to VB during the storage. VB is the IBIAS pin itself, 10 uA through two res_xhigh_po units over an NMOS diode, whose gate NB also biases every tail. During the storage Z is held at VSS by S4 of rc_core and RP by its own switch, so the gates sit at VB with the pair's tail in saturation. After the storage RP is switched to VREF2, which leaves the detector 0.2 V below its threshold when S3 closes.
 
-The preamplifier has three resistor-loaded stages (12.5 uA, 7.5 uA and 7.5 uA a side) with the first pair drawn common-centroid. Its output offset is held on the coupling capacitors XCCA and XCCB by two auto-zeroed inverter slicers. Slicer A watches o3p and rises as Z goes above VREF2, slicer B watches o3n and rises as Z falls below it, so both pulse edges are rising edges of identical slicers. A NAND latch, reset while CLK1 is high and with its reset dominant, is set by A and reset by B once ARM, CLK2 through four slow inverters, has risen. The end path holds one NAND3 more than the start path, the one inversion that a falling VC needs. XCT, a small MiM unit from GP to VSS, lowers the division from Z against that from RP, which lifts the trip point of a falling Z by a fixed share of VREF2 and so removes the common part of the ramp delay at every corner by the same share of T_d.
+The preamplifier has three resistor-loaded stages (12.5 uA, 7.5 uA and 7.5 uA a side) with the first pair drawn common-centroid. Its output offset is held on the coupling capacitors XCCA and XCCB by two auto-zeroed inverter slicers. Slicer A watches o3p and rises as Z goes above VREF2, slicer B watches o3n and rises as Z falls below it, so both pulse edges are rising edges of identical slicers. A NAND latch, reset while CLK1 is high and with its reset dominant, is set by A and reset by B once ARM has risen. ARM is NOR(d1, d3), CLK2 and CLK2 behind two slow inverters, so it rises late and falls early. In the zcd_delay deck on the extracted cell it rises 1.9 ns after CLK2 at tt, 2.8 ns at ss and 1.3 ns at ff, against T_d of 3.5, 4.7 and 2.5 ns, and falls 0.24 ns, 0.34 ns and 0.18 ns after CLK2 falls. Before, ARM was CLK2 through four slow inverters, and on the drawn cell it fell about 3 ns late, so it was still high at the next step (design review, Z1). The end path holds one NAND3 more than the start path, the one inversion that a falling VC needs. XCT, a small MiM unit from GP to VSS, lowers the division from Z against that from RP, which lifts the trip point of a falling Z by a fixed share of VREF2 and so removes the common part of the ramp delay at every corner by the same share of T_d.
 
 The ports are listed in the following table.
 
@@ -47,7 +47,7 @@ STORE runs through four inverters and a NOR gate. The first edge after STORE fal
 3. Results
 ==========
 
-The zcd rows were run in ``signoff run signoff/rcdd_dac.toml`` of 2026-12-23 on the extracted zcd, behind the extracted rc_core. The drawn zcd does not yet hold its timing (section 5 and the design review table, Z1 and Z2), so most rows are open and listed in ``signoff/pending``. The following table gives the figures of that run beside those of the schematic from ``signoff sim signoff/rcdd_dac.toml BENCH --schematic --corner C`` of the same day, which takes rc_core from its schematic too.
+The zcd rows were run in ``signoff run signoff/rcdd_dac.toml`` of 2026-12-23 on the extracted zcd with ARM as NOR(d1, d3), behind the extracted rc_core. The drawn zcd does not yet hold its timing (section 5 and the design review table, Z1, Z2 and Z7), so most rows are open and listed in ``signoff/pending``. The following table gives the figures of that run beside those of the schematic from ``signoff sim signoff/rcdd_dac.toml zcd_delay --schematic --corner C`` of the same cell, which takes rc_core from its schematic too. The offset, noise and trnoise figures of the schematic were taken before the storage gates were resized and before the arming change.
 
 .. list-table::
    :header-rows: 1
@@ -58,16 +58,16 @@ The zcd rows were run in ``signoff run signoff/rcdd_dac.toml`` of 2026-12-23 on 
      - Drawn tt / ss / ff
    * - zcd_delay (ramp less step delay)
      - +-1.0 % of T_d
-     - +0.80 / +1.42 / -0.55 %
-     - 184.8 / 113.2 / 94.0 %
+     - +0.80 / +2.67 / -0.54 %
+     - 112.1 / 113.2 / 87.9 %
    * - zcd_pulses
      - 1
      - 1 / 1 / 1
-     - 2 / 2 / 1
+     - 1 / 2 / 1
    * - zcd_current
      - at most 150 uA
-     - 113.9 / 93.6 / 145.9 uA
-     - 151.5 / 126.5 / 210.6 uA
+     - 113.1 / 92.0 / 145.0 uA
+     - 157.2 / 127.6 / 210.8 uA
    * - zcd_tail_margin
      - at least 50 mV
      - 421 / 386 / 433 mV
@@ -87,15 +87,15 @@ The zcd rows were run in ``signoff run signoff/rcdd_dac.toml`` of 2026-12-23 on 
    * - zcd_noise
      - at most 300 uV
      - 762 / 856 / 654 uV
-     - 373 / 426 / 417 uV
+     - 373 / 424 / 416 uV
    * - zcd_trnoise (ratio)
      - 0.8 to 1.2
      - 1.02 / 0.97 / 0.95
      - samples correlated, refused
 
-The schematic zcd_delay and zcd_current figures are those after the storage gates were resized. Before, in ``signoff run signoff/rcdd_dac.toml`` of the same day with the schematic zcd behind the extracted rc_core, they were +0.61 %, +0.59 % and -0.61 %, and 110 uA, 90 uA and 142 uA, and rc_loaded read -0.71 %, -0.23 % and -1.15 %. The schematic offset, noise and trnoise figures were taken before that resize. Note that the schematic carries no junction areas, so it runs faster than any layout can (Z1). The drawn noise figure is low because the drawn preamplifier is slower, not because it is quieter.
+Before the arming change the schematic zcd_delay figure read +1.42 % at ss. The old ARM was still high at the step, which held the start back until slicer B had turned. In the zcd_delay deck with the schematic zcd behind the extracted rc_core, run on scratch copies, the ss step delay was 798 ps with the old arming and 742 ps with the new, with the end unchanged. With ARM low at the step the ss figure is +2.67 %, and the spread from -0.54 % to +2.67 % is more than one trim of XCT can centre within +-1.0 %. Before the storage gates were resized, in ``signoff run signoff/rcdd_dac.toml`` of the same day with the schematic zcd behind the extracted rc_core, the figures were +0.61 %, +0.59 % and -0.61 %, and 110 uA, 90 uA and 142 uA, and rc_loaded read -0.71 %, -0.23 % and -1.15 %. Note that the schematic carries no junction areas, so it runs faster than any layout can (Z1). The drawn noise figure is low because the drawn preamplifier is slower, not because it is quieter.
 
-The zcd is 12 228 um2 and carries 465 fF of wiring capacitance in the extraction of that run. The drawn cell is clean in drc and lvs, the guard-ring check passes on it, and the faults zcd_guard_ring_open and zcd_guard_ring_missing are caught.
+The zcd is 12 262 um2 and carries 471 fF of wiring capacitance in the extraction of that run. The drawn cell is clean in drc and lvs, the guard-ring check passes on it, and the faults zcd_guard_ring_open and zcd_guard_ring_missing are caught.
 
 4. Second Calculations
 ======================
@@ -159,10 +159,54 @@ The offset and noise rows miss on the schematic as well, and the attempts below 
 
 The residual offset comes from the slicers. Their auto-zero does not settle within the 1.1 ns storage (up to 9.5 mV remains on SAI), the charge of the auto-zero switches is referred to Z through a single-ended preamplifier gain of about 4, and stages 2 and 3 are stored off balance by up to 133 mV in a sample, where their gain is low. The noise is set by the first pair. At 23 nV/rtHz over a band to 1.67 GHz, 300 uV needs about six times its g_m, some 150 uA in the first stage alone, or a band six times narrower, which the ramp lag cannot take. Both rows therefore need a change of the block or of the budgets of sections 5.1, 5.2 and 5.4 of the plan, and stay in ``signoff/pending`` until then.
 
+The zcd_delay row misses on the drawn cell. The attempts below were run on 2026-12-23 on scratch copies of the cell and its layout script, each drawn, checked in drc and lvs with ``signoff run signoff/rcdd_dac.toml --only drawn`` and extracted, then run in the zcd_delay deck behind the extracted rc_core at tt, ss and ff with the post script of the testbench. Attempts D5 to D9 edit the extracted netlist of D4 instead of the layout, so they were not drawn, and S1 is a schematic. The figures are the zcd_delay figure, the pulses in the measured cycle and the current at tt / ss / ff. Only the arming change of the last line is in the committed cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - D1
+     - stage 3 at 25 uA with half its load, stage 2 at 20 uA, coupling capacitors of 3 um, the lanes of o3p and o3n under the NMOS row removed
+     - 93.8 / 113.4 / 11.7 %, pulses 1 / 2 / 1, 180 / 136 / 233 uA
+   * - D2
+     - as D1, with less gain (first load 2.25 um, stage 2 load 2.6 um, stage 3 at 20 uA) and both inverters of each slicer at L 0.3 um, so that their trip points match
+     - 185.0 / -4.3 / 105.8 %, pulses 2 / 1 / 1, 162 / 130 / 189 uA
+   * - D3
+     - as D2, with the slicers and their coupling capacitors beside stage 3 (wiring on o3p 35.6 fF down to 17.9 fF, o3p to o3n 10.8 fF down to 2.4 fF)
+     - 23.0 / -15.6 / -24.7 %, pulses 1 / 1 / 1, 160 / 135 / 193 uA, but 19 505 um2
+   * - D4
+     - as D3, with the bias capacitors placed first, 14 638 um2
+     - -20.7 / -22.5 / -24.9 %, pulses 2 / 1 / 1
+   * - D5
+     - D4 with the equaliser of GP and GN three times as wide
+     - 26.7 / -20.9 / -24.6 %, pulses 1 / 1 / 1, 160 / 136 / 192 uA
+   * - D6
+     - D5 with the arming of the committed cell
+     - 112.0 / 53.0 / -38.6 %, pulses 1 / 1 / 1, step delay 327 / 516 / 213 ps
+   * - D7
+     - D6 with the slicer inverters at L 0.15 um
+     - 73.5 / 112.8 / -41.7 %, pulses 2 / 2 / 1
+   * - D8
+     - D7 with 4 um coupling capacitors
+     - 86.1 / 112.9 / 47.2 %, pulses 1 / 2 / 2
+   * - D9
+     - D6 with 4 um coupling capacitors
+     - 172.1 / 52.9 / 146.8 %, pulses 2 / 1 / 2
+   * - S1
+     - schematic with an estimated 8 fF to 30 fF of wiring a node: D5 with the arming change, the slicers replaced by a stage 4 of 20 uA with diode and cross-coupled PMOS loads whose inputs are reset to VB in the storage, each slicer a PMOS mirror of one side against half the tail
+     - 15.3 % at ff and 23.1 % at tt with a step delay of 2.8 ns, two pulses at ss, 158 uA at tt: at 20 uA the core takes about 1 ns to turn
+   * - committed
+     - ARM as NOR(d1, d3), rising late and falling early
+     - 112.1 / 113.2 / 87.9 %, pulses 1 / 2 / 1, 157 / 128 / 211 uA (section 3)
+
+These runs show where the drawn cell loses its timing. Before the arming change, ARM fell about 3 ns after CLK2 and was still high at the step, so B held A off until slicer B had turned. After it, the start follows the step at every corner. The end does not, because the storage does not settle within the 1.15 ns of STORE. From the step response of D1 at tt the three stages settle with time constants of about 0.15 ns, 0.2 ns and 0.35 ns, because o3p and o3n carried 36 fF and 32 fF of wiring and 10.8 fF to each other. The gates do not settle either. Z still falls through S4 of rc_core during the storage, and its current through XCP across the gate switches leaves GP up to 24 mV from GN with the 2 um equaliser, and about 5 mV 0.5 ns after the storage starts with a 6 um one (D5). While o3p still moves, the current through the coupling capacitor holds the auto-zeroed inverter off its trip point, about 30 mV at 0.1 V/ns through 20 fF against a g_m of about 60 uS (hand estimate), and the second inverter of the slicer then rests at a rail. Slicer B then leaves the storage far from its trip point and turns late or not at all on the ramp. A scratch run of the cell before this change, with STORE from 8.5 ns of the previous cycle, with the latch held reset during it, gave one pulse at every corner but 26.5 %, -22.9 % and 15.9 %, so a longer storage alone does not mend the slicers. A hand estimate of the committed preamplifier's gain, g_m of I / (1.4 U_T) times loads of about 2 kOhm a square, gives 3.4, 3.1 and 3.1, about 33 in all. Times 3 sigma of the pair offset (14 mV) that is more than the 225 mV that stage 3 can swing (15 uA through 15 kOhm), so a sample with a large offset stores a saturated preamplifier, which fits the offset bench, where no sample of the drawn cell ends its pulse. The mends are a preamplifier of lower gain and shorter time constants beside its slicers, a slicer whose storage does not rest on the g_m of a minimum inverter, and a storage that starts before CLK1. They change the block and its current, and are left to the next revision of the zcd.
+
 6. Crossings
 ============
 
-The zcd_delay testbench was run once at the four crossings of the plan with ``tclsh benches/studies/zcd_crossings.tcl`` on 2026-12-23, on the extracted rc_core and zcd of the sign-off run of that day. The drawn zcd misses at every crossing, as it does at the locked corners, so the table records the misses and shows nothing about the crossings themselves.
+The zcd_delay testbench was run once at the four crossings of the plan with ``tclsh benches/studies/zcd_crossings.tcl`` on 2026-12-23, on the extracted rc_core and zcd of the sign-off run with the arming change. The drawn zcd misses at every crossing, as it does at the locked corners, so the table records the misses and shows nothing about the crossings themselves.
 
 .. list-table::
    :header-rows: 1
@@ -173,15 +217,15 @@ The zcd_delay testbench was run once at the four crossings of the plan with ``tc
      - Start before step
      - rc_loaded
    * - ss_cold
-     - 113.6 %
+     - 113.7 %
      - 2
      - yes
      - -1.89 %
    * - ff_hot
-     - 146.5 %
+     - 134.6 %
      - 1
      - no
-     - -2.04 %
+     - -2.03 %
    * - ss_fastpass
      - 283.2 %
      - 2

@@ -61,10 +61,11 @@ set bottom_row {
     lbn1  1.26 0.15 1 SB    {B1 lbm1}        right
     lbn2  1.26 0.15 1 ARM   {lbm1 lbm2}      right
     lbn3  1.26 0.15 1 c1b   {lbm2 VSS}       right
-    d4n   0.42 1.0  1 d3    {ARM VSS}        right
+    d4na  0.42 0.15 1 d3    {ARM VSS}        right
+    d4nb  0.42 0.15 1 d1    {ARM VSS}        right
     d3n   0.42 1.0  1 d2    {d3 VSS}         right
     d2n   0.42 1.0  1 d1    {d2 VSS}         right
-    d1n   0.42 1.0  1 CLK2  {d1 VSS}         right
+    d1n   0.42 0.15 1 CLK2  {d1 VSS}         right
     i8n   1.26 0.15 1 CLK1  {c1b VSS}        left
     i1n   1.26 0.15 1 STORE {s1 VSS}         left
     i2n   1.26 0.15 1 s1    {s2 VSS}         left
@@ -107,10 +108,11 @@ set top_row {
     lbp1  0.84 0.15 1 SB    {B1 VDD}         right
     lbp2  0.84 0.15 1 ARM   {B1 VDD}         right
     lbp3  0.84 0.15 1 c1b   {B1 VDD}         right
-    d4p   0.42 1.0  1 d3    {ARM VDD}        right
+    d4pa  0.84 0.15 1 d3    {nar VDD}        right
+    d4pb  0.84 0.15 1 d1    {ARM nar}        right
     d3p   0.42 1.0  1 d2    {d3 VDD}         right
     d2p   0.42 1.0  1 d1    {d2 VDD}         right
-    d1p   0.42 1.0  1 CLK2  {d1 VDD}         right
+    d1p   0.84 0.15 1 CLK2  {d1 VDD}         right
     i8p   2.52 0.15 1 CLK1  {c1b VDD}        left
     i1p   2.52 0.15 1 STORE {s1 VDD}         left
     i2p   2.52 0.15 1 s1    {s2 VDD}         left
@@ -158,7 +160,7 @@ set lane_first 0.9
 set quiet_nets {GP GN RP o1p o1n o2p o2n o3p o3n SAI SBI}
 set loud_nets {
     s1 s2 s3 s4 s7 STORE CLK1 CLK2 c1b d1 d2 d3 ARM A1 B1 MM Q VCB VC SA SB
-    lam1 lam2 lbm1 lbm2 lmm1 lmm2 lqm1 n7m
+    lam1 lam2 lbm1 lbm2 lmm1 lmm2 lqm1 n7m nar
 }
 
 # ------------------------------------------------------------------

@@ -15,7 +15,7 @@ The following table lists the cells of the DAC and where each one stands.
 | rcdd_dac  | no        | no     | listed in `signoff/pending`                                           |
 | quantizer | no        | no     | listed in `signoff/pending`                                           |
 
-The zcd is drawn and clean in drc and lvs, and its guard ring passes the ring check, but it does not yet hold its timing on the extracted netlist. In `signoff run signoff/rcdd_dac.toml` of 2026-12-23 the drawn zcd starts its pulse before the Z step and ends it late at tt and ss, because its slicers, latch and arming chain are too weak for the 465 fF of wiring they drive and because the slicer nodes couple to each other. Its offset and noise rows miss on the schematic as well. The figures, the attempts and the second calculations are in `doc/zcd.rst`, and every open row is in `signoff/pending`. The zcd is 12 228 µm², about four times its aim, because every MiM array carries a full ring of dummy units.
+The zcd is drawn and clean in drc and lvs, and its guard ring passes the ring check, but it does not yet hold its timing on the extracted netlist. In `signoff run signoff/rcdd_dac.toml` of 2026-12-23 the drawn zcd starts its pulse after the Z step at tt and ff but ends it late at every corner (112.1 %, 113.2 % and 87.9 % against ±1.0 %), with two pulses at ss. Its storage does not settle within the 1.15 ns of STORE once the 471 fF of wiring is on it, and its auto-zeroed slicers leave the storage far from their trip points. Its offset and noise rows miss on the schematic as well. The figures, the attempts and the second calculations are in `doc/zcd.rst`, and every open row is in `signoff/pending`. The zcd is 12 262 µm², about ten times the 1 200 µm² of section 5.5 of the plan, because every MiM array carries a full ring of dummy units and every device sits in its own tap ring.
 
 The seven primitives of the library are checked in `signoff/primitives.toml` at two parameter points each. The characterisation rows of the switches, the cascode mirror, the delay cell and the offset and balance rows of the input pairs are met at tt, ss and ff. The quantizer pair misses its three tail drop rows (the drop from VDD to its common source is below the 0.5 V that the cascode tail needs), so that run ends in SIGNOFF OPEN with the rows in `signoff/pending`. The figures are in `doc/primitives.rst`.
 
