@@ -159,7 +159,7 @@ The offset and noise rows miss on the schematic as well, and the attempts below 
 
 The residual offset comes from the slicers. Their auto-zero does not settle within the 1.1 ns storage (up to 9.5 mV remains on SAI), the charge of the auto-zero switches is referred to Z through a single-ended preamplifier gain of about 4, and stages 2 and 3 are stored off balance by up to 133 mV in a sample, where their gain is low. The noise is set by the first pair. At 23 nV/rtHz over a band to 1.67 GHz, 300 uV needs about six times its g_m, some 150 uA in the first stage alone, or a band six times narrower, which the ramp lag cannot take. Both rows therefore need a change of the block or of the budgets of sections 5.1, 5.2 and 5.4 of the plan, and stay in ``signoff/pending`` until then.
 
-The zcd_delay row misses on the drawn cell. The attempts below were run on 2026-12-23 on scratch copies of the cell and its layout script, each drawn, checked in drc and lvs with ``signoff run signoff/rcdd_dac.toml --only drawn`` and extracted, then run in the zcd_delay deck behind the extracted rc_core at tt, ss and ff with the post script of the testbench. Attempts D5 to D9 edit the extracted netlist of D4 instead of the layout, so they were not drawn, D10 was drawn, and S1 is a schematic. The figures are the zcd_delay figure, the pulses in the measured cycle and the current at tt / ss / ff. Only the arming change of the last line is in the committed cell.
+The zcd_delay row misses on the drawn cell. The attempts below were run on 2026-12-23 on scratch copies of the cell and its layout script, each drawn, checked in drc and lvs with ``signoff run signoff/rcdd_dac.toml --only drawn`` and extracted, then run in the zcd_delay deck behind the extracted rc_core at tt, ss and ff with the post script of the testbench. Attempts D5 to D9 edit the extracted netlist of D4 and D11 that of D10 instead of the layout, so they were not drawn, D10 was drawn, and S1 is a schematic. The figures are the zcd_delay figure, the pulses in the measured cycle and the current at tt / ss / ff. Only the arming change of the last line is in the committed cell.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,9 @@ The zcd_delay row misses on the drawn cell. The attempts below were run on 2026-
    * - D10
      - D4 drawn again with the arming change, the first stage as committed, stage 3 at 25 uA, the slicer inverters at L 0.15 um, the equaliser three times as wide, and the three stage outputs shorted by PMOS switches while STORE is high and s3 is still high (a NAND of the two)
      - 59.7 / 113.4 / 26.1 %, pulses 1 / 2 / 1, 207 / 160 / 260 uA, 15 069 um2. The shorts let the storage settle (o3p less o3n within about 1 mV when the slicers are released at tt), but the preamplifier still lags the ramp by about 0.9 ns against 0.5 ns after the step, and each slicer turns about 1 ns after o3p and o3n cross, because its input moves only about 45 mV
+   * - D11
+     - D10 with the auto-zero switches three times as wide, and again with the auto-zero also closed by STORE itself (netlist edits)
+     - 185.4 / 113.4 / 40.7 %, pulses 2 / 2 / 1; with STORE as well 185.1 / 113.5 / -100 %, pulses 2 / 2 / 0
    * - S1
      - schematic with an estimated 8 fF to 30 fF of wiring a node: D5 with the arming change, the slicers replaced by a stage 4 of 20 uA with diode and cross-coupled PMOS loads whose inputs are reset to VB in the storage, each slicer a PMOS mirror of one side against half the tail
      - 15.3 % at ff and 23.1 % at tt with a step delay of 2.8 ns, two pulses at ss, 158 uA at tt: at 20 uA the core takes about 1 ns to turn
