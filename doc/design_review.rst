@@ -174,7 +174,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
    * - Z7
      - The storage of the drawn zcd does not settle within the 1.15 ns of STORE. The three stages settle with time constants of about 0.15 ns, 0.2 ns and 0.35 ns on the drawn cell. Z still falls through S4 of rc_core during the storage, and its current through XCP across the gate switches leaves GP up to 24 mV from GN. While o3p and o3n still move, the current through the coupling capacitors holds each auto-zeroed inverter off its trip point, so slicer B leaves the storage far from its trip and turns late on the ramp. The preamplifier gain of about 33 (hand estimate) times 3 sigma of the pair offset is more than stage 3 can swing.
      - high
-     - Eleven attempts on the drawn cell and one on the schematic are recorded in the zcd report, section 5: less gain with shorter loads, slicers beside stage 3, a wider equaliser, stronger or longer slicer inverters, larger coupling capacitors, stage outputs shorted at the start of the storage, a storage from the end of the previous cycle, and a stage 4 with diode and cross-coupled loads. The shorts let the storage settle, but the preamplifier still lags the ramp by about 0.9 ns against 0.5 ns after the step, and the slicers turn about 1 ns late, at 207 uA. None holds the row at all three corners. The best drawn figure with one pulse at every corner was 23.0 %, -15.6 % and -24.7 % (attempt D3, 19 505 um2). The mends change the block and its current: a preamplifier of lower gain and shorter time constants beside its slicers, a slicer whose storage does not rest on the g_m of a minimum inverter, and a storage sequence that ends well before the step at ss. Left to the next revision of the zcd.
+     - Eleven attempts on the drawn cell and two on the schematic are recorded in the zcd report, section 5: less gain with shorter loads, slicers beside stage 3, a wider equaliser, stronger or longer slicer inverters, larger coupling capacitors, stage outputs shorted at the start of the storage, a storage from the end of the previous cycle, and a stage 4 with diode and cross-coupled loads. The shorts let the storage settle, but the preamplifier still lags the ramp by about 0.9 ns against 0.5 ns after the step, and the slicers turn about 1 ns late, at 207 uA. None holds the row at all three corners. The best drawn figure with one pulse at every corner was 23.0 %, -15.6 % and -24.7 % (attempt D3, 19 505 um2). The mends change the block and its current: a preamplifier of lower gain and shorter time constants beside its slicers, a slicer whose storage does not rest on the g_m of a minimum inverter, and a storage sequence that ends well before the step at ss. Left to the next revision of the zcd.
      - The zcd_delay row on the drawn zcd, listed in ``signoff/pending``. The attempts were run in the zcd_delay deck on scratch copies, outside CI.
    * - N1
      - The ZCD input offset is missing from the charge budget. The PMOS pair of the sizing file, 4 um by 0.18 um (0.72 um2 of gate, near the most that the 10 fF limit on node z leaves), has an offset sigma of 10.53 mV at tt over 40 mismatch samples, so at the crossing slope of 27.73 mV/ns 3 sigma moved the pulse end by 1139 ps, 22.8 % of the 5 ns T_d of revision 2. Both signs share the ZCD pulse, so polarity_mismatch cannot see it.

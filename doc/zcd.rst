@@ -159,7 +159,7 @@ The offset and noise rows miss on the schematic as well, and the attempts below 
 
 The residual offset comes from the slicers. Their auto-zero does not settle within the 1.1 ns storage (up to 9.5 mV remains on SAI), the charge of the auto-zero switches is referred to Z through a single-ended preamplifier gain of about 4, and stages 2 and 3 are stored off balance by up to 133 mV in a sample, where their gain is low. The noise is set by the first pair. At 23 nV/rtHz over a band to 1.67 GHz, 300 uV needs about six times its g_m, some 150 uA in the first stage alone, or a band six times narrower, which the ramp lag cannot take. Both rows therefore need a change of the block or of the budgets of sections 5.1, 5.2 and 5.4 of the plan, and stay in ``signoff/pending`` until then.
 
-The zcd_delay row misses on the drawn cell. The attempts below were run on 2026-12-23 on scratch copies of the cell and its layout script, each drawn, checked in drc and lvs with ``signoff run signoff/rcdd_dac.toml --only drawn`` and extracted, then run in the zcd_delay deck behind the extracted rc_core at tt, ss and ff with the post script of the testbench. Attempts D5 to D9 edit the extracted netlist of D4 and D11 that of D10 instead of the layout, so they were not drawn, D10 was drawn, and S1 is a schematic. The figures are the zcd_delay figure, the pulses in the measured cycle and the current at tt / ss / ff. Only the arming change of the last line is in the committed cell.
+The zcd_delay row misses on the drawn cell. The attempts below were run on 2026-12-23 on scratch copies of the cell and its layout script, each drawn, checked in drc and lvs with ``signoff run signoff/rcdd_dac.toml --only drawn`` and extracted, then run in the zcd_delay deck behind the extracted rc_core at tt, ss and ff with the post script of the testbench. Attempts D5 to D9 edit the extracted netlist of D4 and D11 that of D10 instead of the layout, so they were not drawn, D10 was drawn, and S1 and S2 are schematics. The figures are the zcd_delay figure, the pulses in the measured cycle and the current at tt / ss / ff. Only the arming change of the last line is in the committed cell.
 
 .. list-table::
    :header-rows: 1
@@ -203,11 +203,14 @@ The zcd_delay row misses on the drawn cell. The attempts below were run on 2026-
    * - S1
      - schematic with an estimated 8 fF to 30 fF of wiring a node: D5 with the arming change, the slicers replaced by a stage 4 of 20 uA with diode and cross-coupled PMOS loads whose inputs are reset to VB in the storage, each slicer a PMOS mirror of one side against half the tail
      - 15.3 % at ff and 23.1 % at tt with a step delay of 2.8 ns, two pulses at ss, 158 uA at tt: at 20 uA the core takes about 1 ns to turn
+   * - S2
+     - schematic with the wiring of the D10 extraction added as capacitors to ground: D10 with the slicers of S1 at L 0.15 um, diode 1 um, cross-coupled 1.2 um to 2 um, mirror 2 um, the stage 4 inputs reset and equalised until s3 rises
+     - -2.1 / 112.9 / -21.8 % with the cross-coupled 1.5 um, pulses 1 / 2 / 1, 203 / 169 / 230 uA. The core turns in about 0.5 ns, but SB falls at the 13 uA of its sink through 26 fF, so ARM finds SB still high and the start waits about 2 ns for it
    * - committed
      - ARM as NOR(d1, d3), rising late and falling early
      - 112.1 / 113.2 / 87.9 %, pulses 1 / 2 / 1, 157 / 128 / 211 uA (section 3)
 
-These runs show where the drawn cell loses its timing. Before the arming change, ARM fell about 3 ns after CLK2 and was still high at the step, so B held A off until slicer B had turned. After it, the start follows the step at every corner. The end does not, because the storage does not settle within the 1.15 ns of STORE. From the step response of D1 at tt the three stages settle with time constants of about 0.15 ns, 0.2 ns and 0.35 ns, because o3p and o3n carried 36 fF and 32 fF of wiring and 10.8 fF to each other. The gates do not settle either. Z still falls through S4 of rc_core during the storage, and its current through XCP across the gate switches leaves GP up to 24 mV from GN with the 2 um equaliser, and about 5 mV 0.5 ns after the storage starts with a 6 um one (D5). While o3p still moves, the current through the coupling capacitor holds the auto-zeroed inverter off its trip point, about 30 mV at 0.1 V/ns through 20 fF against a g_m of about 60 uS (hand estimate), and the second inverter of the slicer then rests at a rail. Slicer B then leaves the storage far from its trip point and turns late or not at all on the ramp. A scratch run of the cell before this change, with STORE from 8.5 ns of the previous cycle, with the latch held reset during it, gave one pulse at every corner but 26.5 %, -22.9 % and 15.9 %, so a longer storage alone does not mend the slicers. A hand estimate of the committed preamplifier's gain, g_m of I / (1.4 U_T) times loads of about 2 kOhm a square, gives 3.4, 3.1 and 3.1, about 33 in all. Times 3 sigma of the pair offset (14 mV) that is more than the 225 mV that stage 3 can swing (15 uA through 15 kOhm), so a sample with a large offset stores a saturated preamplifier, which fits the offset bench, where no sample of the drawn cell ends its pulse. The mends are a preamplifier of lower gain and shorter time constants beside its slicers, a slicer whose storage does not rest on the g_m of a minimum inverter, and a storage that starts before CLK1. They change the block and its current, and are left to the next revision of the zcd.
+These runs show where the drawn cell loses its timing. Before the arming change, ARM fell about 3 ns after CLK2 and was still high at the step, so B held A off until slicer B had turned. After it, the start follows the step at every corner. The end does not, because the storage does not settle within the 1.15 ns of STORE. From the step response of D1 at tt the three stages settle with time constants of about 0.15 ns, 0.2 ns and 0.35 ns, because o3p and o3n carried 36 fF and 32 fF of wiring and 10.8 fF to each other. The gates do not settle either. Z still falls through S4 of rc_core during the storage, and its current through XCP across the gate switches leaves GP up to 24 mV from GN with the 2 um equaliser, and about 5 mV 0.5 ns after the storage starts with a 6 um one (D5). While o3p still moves, the current through the coupling capacitor holds the auto-zeroed inverter off its trip point, about 30 mV at 0.1 V/ns through 20 fF against a g_m of about 60 uS (hand estimate), and the second inverter of the slicer then rests at a rail. Slicer B then leaves the storage far from its trip point and turns late or not at all on the ramp. A scratch run of the cell before this change, with STORE from 8.5 ns of the previous cycle, with the latch held reset during it, gave one pulse at every corner but 26.5 %, -22.9 % and 15.9 %, so a longer storage alone does not mend the slicers. A hand estimate of the committed preamplifier's gain, g_m of I / (1.4 U_T) times loads of about 2 kOhm a square, gives 3.4, 3.1 and 3.1, about 33 in all. Times 3 sigma of the pair offset (14 mV) that is more than the 225 mV that stage 3 can swing (15 uA through 15 kOhm), so a sample with a large offset stores a saturated preamplifier, which fits the offset bench, where no sample of the drawn cell ends its pulse. Attempts S1 and S2 show that a bistable stage 4 behind coupling capacitors whose far plates are reset to VB holds its state through the storage without any auto-zero loop and turns in about 0.5 ns, but its outputs need a pull-down as strong as the pull-up and the latch beside them, and the block then draws 169 uA to 230 uA. The mends are a preamplifier of lower gain and shorter time constants beside its slicers, a slicer whose storage does not rest on the g_m of a minimum inverter, and a storage that starts before CLK1. They change the block and its current, and are left to the next revision of the zcd.
 
 6. Crossings
 ============

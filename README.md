@@ -68,7 +68,7 @@ The folders of the repository are listed in the following table.
 | `signoff/parts/`  | sign-off entries of the four newer primitives              |
 | `tools/`          | the guard ring check                                       |
 | `layout/rings/`   | protected device groups of each ringed cell                |
-| `doc/`            | design review table and the rc_core report                 |
+| `doc/`            | design review table and the rc_core and zcd reports        |
 | `tests/`          | tcltest files                                              |
 | `tests/cases/`    | test inputs written by the project                         |
 | `tests/faults/`   | patches of the planted faults                              |
@@ -76,12 +76,12 @@ The folders of the repository are listed in the following table.
 
 ## 5. CI time
 
-The table gives the wall time of `.ci/run` on this machine (8 cores), run from a clean clone beside the shared folder with an empty HOME, once on all cores and once under `taskset -c 0,1`, each in a clone of its own. Both runs ended with `494 passed, 0 failed`, primitives OPEN and rcdd_dac OPEN. Under `taskset -c 0,1` the spec check of rcdd_dac took 2024 s of the 2339 s. It holds the 120 Monte Carlo runs of the zcd offset testbench, with two decks a run.
+The table gives the wall time of `.ci/run` on this machine (8 cores), run from a clean clone beside the shared folder with an empty HOME, once on all cores and once under `taskset -c 0,1`, each in a clone of its own. Both runs ended with `496 passed, 0 failed`, primitives OPEN and rcdd_dac OPEN. Under `taskset -c 0,1` the spec check of rcdd_dac took 2062 s of the 2377 s. It holds the 120 Monte Carlo runs of the zcd offset testbench, with two decks a run.
 
 | machine | date | commit | time |
 |---------|------|--------|------|
-| this machine, all 8 cores | 2026-12-23 | f97dc0a | 867 s |
-| this machine, taskset -c 0,1 | 2026-12-23 | f97dc0a | 2339 s |
+| this machine, all 8 cores | 2026-12-23 | 594bf94 | 829 s |
+| this machine, taskset -c 0,1 | 2026-12-23 | 594bf94 | 2377 s |
 
 ## 6. Primitive procedures
 
