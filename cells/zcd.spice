@@ -99,7 +99,7 @@ XSB2P SB    SBM   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XSB2N SB    SBM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * arming of the end slicer: ARM = NOR(d1, d3) is CLK2 and CLK2 delayed,
-* so it rises behind two slow inverters and falls one fast gate after CLK2
+* so it rises behind two slow inverters and falls two fast gates after CLK2
 XD1P d1    CLK2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XD1N d1    CLK2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XD2P d2    d1    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1

@@ -145,7 +145,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - The zcd schematic carries no junction areas, and the drawn cell adds 465 fF of wiring. The drawn zcd started its pulse before the Z step and ended it late, 184.8 % at tt, 113.2 % at ss and 94.0 % at ff. Extracted with ground capacitance only it read -0.66 %, +48.8 % and -10.9 %, and without any wiring +2.85 %, +5.91 % and +0.43 %. ARM, CLK2 through four slow inverters, fell about 3 ns after CLK2 on the drawn cell, so it was still high at the next step and held the start back, and the storage sequence ran about 1 ns late before its gates were resized.
      - high
      - Partly mended. The storage gates are three times minimum. ARM is now NOR(d1, d3), which rises behind two slow inverters and falls 0.18 ns to 0.34 ns after CLK2, and the drawn zcd now starts after the step at tt and ff, with one pulse there. It still ends late, 112.1 % at tt, 113.2 % at ss (two pulses) and 87.9 % at ff, for the reasons of Z7. At ss the storage sequence ends 0.1 ns before the step (s7 at 22.02 ns against CLK2 at 22.13 ns), so RP moves to VREF2 while Z rises.
-     - The zcd_delay, zcd_pulses and zcd_current rows on the drawn zcd, listed in ``signoff/pending`` with these figures. ARM and s7 were read from the zcd_delay deck on the extracted cell.
+     - The zcd_delay, zcd_pulses and zcd_current rows on the drawn zcd, listed in ``signoff/pending`` with these figures. ARM and s7 were read from a scratch copy of the zcd_delay deck that also writes them, run on the extracted cell outside CI.
    * - Z2
      - Wiring inside each slicer couples its own nodes. SAM to SAI 3.1 fF, SAM to SA 0.9 fF and SAM to the auto-zero gates up to 1.25 fF, across minimum inverters, and SAI to SA 0.6 fF, which closes a loop of positive feedback through o3p in the first layout.
      - high

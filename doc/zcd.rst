@@ -7,7 +7,7 @@ zcd, the Zero-Crossing Detector
 
 The zcd ends the feedback pulse when Z, the sensed node of rc_core, falls back through VREF2. Both inputs reach an NMOS preamplifier through MiM capacitors, XCP from Z and XCR from the reference plate RP, whose gate side is reset to VB during the storage. VB is the IBIAS pin itself, 10 uA through two res_xhigh_po units over an NMOS diode, whose gate NB also biases every tail. During the storage Z is held at VSS by S4 of rc_core and RP by its own switch, so the gates sit at VB with the pair's tail in saturation. After the storage RP is switched to VREF2, which leaves the detector 0.2 V below its threshold when S3 closes.
 
-The preamplifier has three resistor-loaded stages (12.5 uA, 7.5 uA and 7.5 uA a side) with the first pair drawn common-centroid. Its output offset is held on the coupling capacitors XCCA and XCCB by two auto-zeroed inverter slicers. Slicer A watches o3p and rises as Z goes above VREF2, slicer B watches o3n and rises as Z falls below it, so both pulse edges are rising edges of identical slicers. A NAND latch, reset while CLK1 is high and with its reset dominant, is set by A and reset by B once ARM has risen. ARM is NOR(d1, d3), CLK2 and CLK2 behind two slow inverters, so it rises late and falls early. In the zcd_delay deck on the extracted cell it rises 1.9 ns after CLK2 at tt, 2.8 ns at ss and 1.3 ns at ff, against T_d of 3.5, 4.7 and 2.5 ns, and falls 0.24 ns, 0.34 ns and 0.18 ns after CLK2 falls. Before, ARM was CLK2 through four slow inverters, and on the drawn cell it fell about 3 ns late, so it was still high at the next step (design review, Z1). The end path holds one NAND3 more than the start path, the one inversion that a falling VC needs. XCT, a small MiM unit from GP to VSS, lowers the division from Z against that from RP, which lifts the trip point of a falling Z by a fixed share of VREF2 and so removes the common part of the ramp delay at every corner by the same share of T_d.
+The preamplifier has three resistor-loaded stages (12.5 uA, 7.5 uA and 7.5 uA a side) with the first pair drawn common-centroid. Its output offset is held on the coupling capacitors XCCA and XCCB by two auto-zeroed inverter slicers. Slicer A watches o3p and rises as Z goes above VREF2, slicer B watches o3n and rises as Z falls below it, so both pulse edges are rising edges of identical slicers. A NAND latch, reset while CLK1 is high and with its reset dominant, is set by A and reset by B once ARM has risen. ARM is NOR(d1, d3), CLK2 and CLK2 behind two slow inverters, so it rises late and falls early. In a scratch copy of the zcd_delay deck that also writes ARM, run on the extracted cell of the sign-off run below, it rises 1.9 ns after CLK2 at tt, 2.8 ns at ss and 1.3 ns at ff, against T_d of 3.5, 4.7 and 2.5 ns, and falls 0.24 ns, 0.34 ns and 0.18 ns after CLK2 falls. Before, ARM was CLK2 through four slow inverters, and on the drawn cell it fell about 3 ns late, so it was still high at the next step (design review, Z1). The end path holds one NAND3 more than the start path, the one inversion that a falling VC needs. XCT, a small MiM unit from GP to VSS, lowers the division from Z against that from RP, which lifts the trip point of a falling Z by a fixed share of VREF2 and so removes the common part of the ramp delay at every corner by the same share of T_d.
 
 The ports are listed in the following table.
 
