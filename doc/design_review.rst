@@ -5,7 +5,7 @@ Design Review of the RCDD Feedback DAC
 1. Findings
 ===========
 
-The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and R13 to R18 from the review that followed the first sign-off runs of rc_core. P1 to P3 were found while the project built rc_core and the sizing script, P4 while it built rc_core again for revision 3, and P5 to P7 while it built the primitives of the library. Q1 to Q9 are defects of the first work on main, found in the review of that work, and Q10 was found by running ``make`` on a clean clone while they were mended. R19 to R28 come from the review of revision 4 of the plan, and Z1 to Z6 were found while the zcd was built. S1 to S7 come from the review of main at 46d031b, which reran the rc_core figures with a second simulation, drew random faults against the guard-ring check and read the primitives as a designer would. Each of S1 to S7 has a test, a row or a recorded run that fails on 46d031b. Each is covered by a test; Q4 says where the test passes on the code as it first landed.
+The plan of the DAC was read against its requirements in two reviews, and the project keeps each finding here with the work that covers it. A finding that is not covered yet says so, and its item stands in ``signoff/pending``. Findings R1 to R12 come from the first review of the plan, N1 and N2 from the second, and R13 to R18 from the review that followed the first sign-off runs of rc_core. P1 to P3 were found while the project built rc_core and the sizing script, P4 while it built rc_core again for revision 3, and P5 to P7 while it built the primitives of the library. Q1 to Q9 are defects of the first work on main, found in the review of that work, and Q10 was found by running ``make`` on a clean clone while they were mended. R19 to R28 come from the review of revision 4 of the plan, and Z1 to Z6 were found while the zcd was built. S1 to S7 come from the review of main at 46d031b, which reran the rc_core figures with a second simulation, drew random faults against the guard-ring check and read the primitives as a designer would. Each of S1 to S7 has a test, a row or a recorded run that fails on 46d031b. Each is covered by a test, and Q4 says where the test passes on the code as it first landed. T1 comes from the review of main at 82aee2e.
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +25,12 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - Transmission gates at 0.9 V sit in their dead band at 1.62 V, so a usable R_on costs large devices and mismatch.
      - high
      - References of 0.8, 0.5 and 0.2 V, and every switch an NMOS with 0.4 V or more of overdrive.
-     - rc_core uses NMOS switches only. The fbswitch R_on row and the charge_error and polarity_mismatch rows are not built yet.
+     - rc_core uses NMOS switches only. The fbswitch R_on row and the polarity_mismatch row are not built yet. The charge_error row has no bench yet and already fails on the built rc_core and zcd (``signoff/pending``).
    * - R3
      - S2 in series with the discharging node puts 0.25 to 0.3 pF on it and moves the charge by 14 to 17 %.
      - high
      - S2 at the grounded end of R_d, sense switch S3 and reset switch S4, a budget term for capacitance on node x.
-     - rc_core is drawn with S2 at the grounded end, and the rc row of ``signoff/rcdd_dac.toml`` measures the width of Z on the extracted cell. It is met at revision 3 (R14). The charge_error row is not built yet.
+     - rc_core is drawn with S2 at the grounded end, and the rc row of ``signoff/rcdd_dac.toml`` measures the width of Z on the extracted cell. It is met at revision 3 (R14). The charge_error row has no bench yet and already fails on the built rc_core and zcd, because the drawn zcd ends its pulse late (Z1).
    * - R4
      - One ZCD stage integrates the slow ramp, so its end delay exceeds its step delay by 0.57 to 0.70 ns at ss.
      - high
@@ -80,7 +80,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - Simulated R_d C_d at ss is 1.324 of tt, not the 1.132 that the sizing script took from the model text, because ngspice applies no tc1 or tc2 to the res_xhigh_po body. With alpha 0.2 and T_d 5 ns, beta at ss is 0.947.
      - high
      - Corner factors from ngspice runs of one R_d unit and one C_d unit at every condition, with the kit loaded as the sign-off loads it. The model-text factor with tc1 and tc2 is printed beside them as not simulated. T_d is derived from the alpha and beta rows and is 3.595 ns at tt.
-     - ``tests/sizing.test`` 2.1 and 2.2 (ss and ff factors within 0.1 % of units that the test simulates itself), 2.3, 2.5 (simulated R_d flat over temperature, tc column not) and 1.3 (T_d against a hand calculation from the printed factors). ``make sizing`` of 2026-12-22 gives 1.3232 at ss and 0.7310 at ff. The pulse_end_beta row is not built yet.
+     - ``tests/sizing.test`` 2.1 and 2.2 (ss and ff factors within 0.1 % of units that the test simulates itself), 2.3, 2.5 (simulated R_d flat over temperature, tc column not) and 1.3 (T_d against a hand calculation from the printed factors). ``make sizing`` of 2026-12-22 gives 1.3232 at ss and 0.7310 at ff. The pulse_end_beta row has no bench yet and already fails at tt and ss on the built rc_core and zcd (``signoff/pending``).
    * - R14
      - Node x of the extracted rc_core carries 66 fF besides C_d, and the discharge runs 6 to 7 % long.
      - high
@@ -180,7 +180,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - The ZCD input offset is missing from the charge budget. The PMOS pair of the sizing file, 4 um by 0.18 um (0.72 um2 of gate, near the most that the 10 fF limit on node z leaves), has an offset sigma of 10.53 mV at tt over 40 mismatch samples, so at the crossing slope of 27.73 mV/ns 3 sigma moved the pulse end by 1139 ps, 22.8 % of the 5 ns T_d of revision 2. Both signs share the ZCD pulse, so polarity_mismatch cannot see it.
      - high
      - The offset is a budget term. The ZCD must cancel its offset in phase I, because a pair large enough to meet 5 % alone breaks the C_z limit. A project row for charge error over 40 mismatch samples at each corner, mean and 3 sigma within 5 %, comes with zcd.
-     - ``tclsh benches/studies/run_studies.tcl`` of 2026-12-22 at revision 3: mean 0.06 mV, sigma 10.53 mV, 3 sigma shift 934 ps at the 33.80 mV/ns that the sizing script now gives with C_z, 26.0 % of the 3.595 ns T_d. A hand figure from the kit's Pelgrom coefficient, sqrt(2) times 5.856 mV um over sqrt(W L), gives 9.76 mV (run over hand 1.08). The drawn pair prim_cc_zcd gives 9.34 mV over 300 samples of its extracted netlist at tt (``signoff sim signoff/primitives.toml prim_pair --corner tt --samples 300``), 0.96 of the hand figure. The row is listed as ``unbuilt:row:zcd_offset_charge`` and zcd as ``unbuilt:zcd``.
+     - ``tclsh benches/studies/run_studies.tcl`` of 2026-12-22 at revision 3: mean 0.06 mV, sigma 10.53 mV, 3 sigma shift 934 ps at the 33.80 mV/ns that the sizing script now gives with C_z, 26.0 % of the 3.595 ns T_d. A hand figure from the kit's Pelgrom coefficient, sqrt(2) times 5.856 mV um over sqrt(W L), gives 9.76 mV (run over hand 1.08). The drawn pair prim_cc_zcd gives 9.34 mV over 300 samples of its extracted netlist at tt (``signoff sim signoff/primitives.toml prim_pair --corner tt --samples 300``), 0.96 of the hand figure. The row is listed as ``unbuilt:row:zcd_offset_charge``, which rc_core fails alone through the mismatch of its single R_d unit and its switches. The drawn zcd does not use prim_cc_zcd.
    * - N2
      - The quantizer input common mode has no value in volts. An NMOS StrongARM pair at the integrator common mode of 0.5 V carries 70 nA at tt and 131 nA at ss, 85 C for 2 um of width with its source at 0 V, far below threshold.
      - high
@@ -219,8 +219,8 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
    * - P7
      - No fixed cascode bias keeps the tail mirror in saturation at both ss and ff, because the cascode threshold rises by about 0.15 V from 85 C to -40 C. VDD - 1.2 V saturates the tail at ss and leaves the ff mirror device at 25 mV across.
      - medium
-     - The mirror bench holds the cascode gate 0.25 V from the input node, which stands in for a bias that tracks the threshold. The ZCD must supply such a bias.
-     - The cm_tail rows of ``signoff/primitives.toml`` with that bias. The bias generator is not covered yet, zcd is not built.
+     - The mirror bench holds the cascode gate 0.25 V from the input node, which stands in for a bias that tracks the threshold. A cell that uses the tail must supply such a bias.
+     - The cm_tail rows of ``signoff/primitives.toml`` with that bias. The bias generator is not built, because the drawn zcd has no cascode mirror.
    * - Q1
      - README section 5 was the literal text CI_TIME_TABLE while R10 said that both CI times were recorded.
      - medium
@@ -284,7 +284,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
    * - S3
      - The quantizer pair rows were taken at a bias no tail can supply. With the ideal 100 uA tail the common source of prim_cc_quant with A at 0.7 V sits 0.013 V above VDD at tt and 0.123 V above it at ss, and with A at 0.5 V at ss only 0.075 V below VDD. The offset rows passed at these points.
      - medium
-     - The offset bench prints the drop from VDD to the common source at every input level, and rows ask for the 0.5 V at which the tail mirror prim_cm_tail is signed off. The ZCD pair meets it (0.524 V at ss). The quantizer pair misses at every level and corner, and its input range or pair is revisited with the quantizer.
+     - The offset bench prints the drop from VDD to the common source at every input level, and rows ask for the 0.5 V at which the tail mirror prim_cm_tail is signed off. The pair prim_cc_zcd of the revision 3 ZCD meets it (0.524 V at ss). The quantizer pair misses at every level and corner, and its input range or pair is revisited with the quantizer.
      - The rows pair_zcd_tail_drop, pair_quant_tail_drop, pair_quant_tail_drop_low and pair_quant_tail_drop_high of ``signoff/primitives.toml``, with the three quantizer rows listed in ``signoff/pending`` (primitives report, section 2.1), and ``tests/pair.test`` pair-4.2 and 4.3.
    * - S4
      - ``cc_pair_draw`` put DA on the outer metal3 track and DB on the inner one, so every DA riser was 0.63 um longer and crossed the DB track. Extracted, DA carried 3.23 fF against 2.91 fF for DB in prim_cc_zcd and 10.66 fF against 10.12 fF in prim_cc_quant, and DA to GA coupling was 0.51 fF against 0.245 fF for DB to GB.
@@ -306,3 +306,8 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - medium
      - The three items are listed as ``unbuilt:check:zcd_headroom_ss_cold``, ``unbuilt:fault:cd_half_charge_error`` and ``unbuilt:fault:rd_open_pulse_end_beta``, and the row of zcd_inputs_swapped names all three of its targets.
      - ``tests/pending.test`` pending-1.5 (every FAIL line of the sizing script stands in the list with its table and condition) and pending-2.5 (every target of the fault table of the plan has a fault entry or a row), which both fail on the list of 46d031b, with eight tests of the two checks.
+   * - T1
+     - Documents listed rows that the built cells fail as unbuilt, took revision 3 primitives for the drawn zcd, and omitted the ideal VREF1 and CLK1B that the rc figures need.
+     - low
+     - Reasons and conditions stated.
+     - Not covered by a test.

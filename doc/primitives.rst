@@ -5,13 +5,13 @@ Layout Primitives of sky130
 1. Library
 ==========
 
-The library holds seven primitives, each a Tcl procedure in ``lib/`` that draws into the edit cell of Magic. Every primitive is signed off by ``signoff run signoff/primitives.toml`` at two parameter points, the one that the design uses and one other, for DRC, LVS and extraction. The cells are listed in the following table.
+The library holds seven primitives, each a Tcl procedure in ``lib/`` that draws into the edit cell of Magic. Every primitive is signed off by ``signoff run signoff/primitives.toml`` at two parameter points for DRC, LVS and extraction. The pair and mirror points are those of the revision 3 ZCD. The drawn zcd uses an NMOS pair of 4 fingers of 2 um by 0.25 um a device and no cascode mirror, and neither is a signed-off point of the library. The cells are listed in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Primitive
-     - Design point
+     - First point
      - Second point
    * - resistor array
      - prim_res_rd (R_d, one unit)
@@ -23,11 +23,11 @@ The library holds seven primitives, each a Tcl procedure in ``lib/`` that draws 
      - prim_sw_s2, prim_sw_s1, prim_sw_s1d (NMOS)
      - prim_sw_tg (NMOS and PMOS)
    * - common-centroid pair
-     - prim_cc_zcd (ZCD input pair, PMOS, 4 fingers of 1 um by 0.18 um a device)
+     - prim_cc_zcd (revision 3 ZCD input pair, PMOS, 4 fingers of 1 um by 0.18 um a device)
      - prim_cc_quant (quantizer pair, PMOS, 8 fingers of 3 um by 0.5 um a device)
    * - cascode mirror
-     - prim_cm_tail (ZCD tail, PMOS, 10 uA in, 50 uA out)
-     - prim_cm_sink (IBIAS sink, NMOS, 10 uA in, 20 uA out)
+     - prim_cm_tail (revision 3 ZCD tail, PMOS, 10 uA in, 50 uA out)
+     - prim_cm_sink (revision 3 ZCD IBIAS sink, NMOS, 10 uA in, 20 uA out)
    * - inverter delay cell
      - prim_dly_rd (the sizing script's cell, one R_d and one C_d unit)
      - prim_dly_alt (two R_d units in series, two C_d units)
@@ -80,7 +80,7 @@ The offset bench ``benches/prim_pair.sp`` feeds each pair from an ideal tail, ho
 
 The quantizer rows at 0.3 V and 0.7 V agree with the row at 0.5 V within 0.01 mV, because the pair's n-well is tied to its source. The sign-off tool draws the same 40 samples at every corner, so the corners differ only by the device models. The 40 samples give a sigma of 7.6 mV for the ZCD pair, while 300 samples at tt (``signoff sim signoff/primitives.toml prim_pair --corner tt --samples 300`` of 2026-12-22) give 9.34 mV, which is why the ZCD bound is wider than three times the 40-sample figure. Without mismatch the extracted ZCD pair has a systematic offset of -0.18 mV and the quantizer pair -0.02 mV at every corner.
 
-The same bench prints the drop from VDD to the common source at every input level. A drawn tail must work in that drop. The ZCD tail is the cascode mirror prim_cm_tail, whose rows are taken with its output 0.5 V below VDD (section 2.2), so every drop row asks for 0.5 V. No quantizer tail is drawn yet, and the quantizer rows take the same 0.5 V. The drops are given in the following table.
+The same bench prints the drop from VDD to the common source at every input level. A drawn tail must work in that drop. The revision 3 ZCD tail was the cascode mirror prim_cm_tail, whose rows are taken with its output 0.5 V below VDD (section 2.2), so every drop row asks for 0.5 V. No quantizer tail is drawn yet, and the quantizer rows take the same 0.5 V. The drops are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The same bench prints the drop from VDD to the common source at every input leve
      - 0.084
      - at least 0.5
 
-The ZCD pair meets its row with 24 mV to spare at ss. The quantizer pair misses at every input level and corner, and with A at 0.7 V its common source sits above VDD at tt and ss, so no tail can supply it there. Its input range or its pair must be revisited with the quantizer. The offset rows can be met at these points because the tail of the bench is ideal.
+The pair prim_cc_zcd meets its row with 24 mV to spare at ss. The quantizer pair misses at every input level and corner, and with A at 0.7 V its common source sits above VDD at tt and ss, so no tail can supply it there. Its input range or its pair must be revisited with the quantizer. The offset rows can be met at these points because the tail of the bench is ideal.
 
 The drain balance bench ``benches/prim_pair_cap.sp`` places each pair twice, with 1 V of ac at 1 MHz on DA in one copy and on DB in the other. The gates are held at the input level of the offset bench, the drains at 0.4 V, and the common source at the level that the same ideal tail gives it. A drain's capacitance is the imaginary part of its source current over 2 pi f, and its coupling to the gate of the same device is that of the gate source's current. Each row bounds the difference of A and B in percent of their mean. The results are given in the following table, beside those of the layout as first drawn (DA on the outer metal3 track above the row, DB on the inner one, ``signoff run signoff/primitives.toml --only spec`` of 2026-12-22 on the layout of commit 46d031b).
 
@@ -363,4 +363,4 @@ The li1 layer is still closed under the open fault, because the generator's own 
 5. Open Points
 ==============
 
-The 2 x 2 cross-quad pattern of the pair is not drawn. The extracted ZCD pair keeps a systematic offset of -0.18 mV that the drawing does not explain. Magic's resistance extraction gives the source stripe of the first A finger 237 ohm against 147 ohm for its mirror image at the far end, and the cause was not found. The cascode mirror needs a bias generator that tracks the threshold, which the ZCD will have to supply. The tail's 490 um2 is large against the ZCD area if three tails are drawn.
+The 2 x 2 cross-quad pattern of the pair is not drawn. The extracted pair prim_cc_zcd keeps a systematic offset of -0.18 mV that the drawing does not explain. Magic's resistance extraction gives the source stripe of the first A finger 237 ohm against 147 ohm for its mirror image at the far end, and the cause was not found.

@@ -109,7 +109,7 @@ The double count is 5.694 fF on X. As a second calculation, the kit's nfet junct
 3. rc Row
 =========
 
-The rc row holds the width of Z above VREF2 within +-1.5 % of eq. (1) at tt, ss and ff, where eq. (1) takes the R and C units as extracted and the counts as sized. The attempts are listed in the following table. Attempts 2 and 3 used an R_d length of 3.43 um and ten S2 fingers before the sizing script gave 3.505 um and S2 was widened for its 25 ohm rule at ss. Attempts 1 to 4 were trimmed on the netlist as extracted, with the S1D junction counted twice (section 2). From attempt 5 on, the figure is taken with ``make tied`` on the corrected copy, and the figure of the sign-off run, as extracted, follows in parentheses.
+The rc row holds the width of Z above VREF2 within +-1.5 % of eq. (1) at tt, ss and ff, where eq. (1) takes the R and C units as extracted and the counts as sized. The rc testbench drives VREF1 from an ideal source and CLK1B as the complement of CLK1 with both edges at the same instant. C_d is recharged from VREF1 in every phase I, so resistance at the VREF1 pin shortens the pulse, and a CLK1B that rises before CLK1 has fallen shortens it too. The rc figures hold only under these conditions, which the reference source and clkgen must keep. The attempts are listed in the following table. Attempts 2 and 3 used an R_d length of 3.43 um and ten S2 fingers before the sizing script gave 3.505 um and S2 was widened for its 25 ohm rule at ss. Attempts 1 to 4 were trimmed on the netlist as extracted, with the S1D junction counted twice (section 2). From attempt 5 on, the figure is taken with ``make tied`` on the corrected copy, and the figure of the sign-off run, as extracted, follows in parentheses.
 
 .. list-table::
    :header-rows: 1

@@ -15,13 +15,13 @@ The following table lists the cells of the DAC and where each one stands.
 | rcdd_dac  | no        | no     | listed in `signoff/pending`                                           |
 | quantizer | no        | no     | listed in `signoff/pending`                                           |
 
-The zcd is drawn and clean in drc and lvs, and its guard ring passes the ring check, but it does not yet hold its timing on the extracted netlist. In `signoff run signoff/rcdd_dac.toml` of 2026-12-23 the drawn zcd starts its pulse after the Z step at tt and ff but ends it late at every corner (112.1 %, 113.2 % and 87.9 % against ±1.0 %), with two pulses at ss. Its storage does not settle within the 1.15 ns of STORE once the 471 fF of wiring is on it, and its auto-zeroed slicers leave the storage far from their trip points. Its offset and noise rows miss on the schematic as well. The figures, the attempts and the second calculations are in `doc/zcd.rst`, and every open row is in `signoff/pending`. The zcd is 12 262 µm², about ten times the 1 200 µm² of section 5.5 of the plan, because every MiM array carries a full ring of dummy units and every device sits in its own tap ring.
+The zcd is drawn and clean in drc and lvs, and its guard ring passes the ring check, but it does not yet hold its timing on the extracted netlist. In `signoff run signoff/rcdd_dac.toml` of 2026-12-23 the drawn zcd starts its pulse after the Z step at tt and ff but ends it late at every corner (112.1 %, 113.2 % and 87.9 % against ±1.0 %), with two pulses at ss. Its storage does not settle within the 1.15 ns of STORE once the 471 fF of wiring is on it, and its auto-zeroed slicers leave the storage far from their trip points. Its offset and noise rows miss on the schematic as well. The figures, the attempts and the second calculations are in `doc/zcd.rst`, and every open row is in `signoff/pending`. The zcd is 12 262 µm², about ten times the 1 200 µm² of section 5.5 of the plan, because every MiM array carries a full ring of dummy units and every device sits in its own tap ring. Because the drawn zcd ends its pulse late, the locked rows charge_error, pulse_end_beta and jitter_charge_error already fail on the cells that are built.
 
 The seven primitives of the library are checked in `signoff/primitives.toml` at two parameter points each. The characterisation rows of the switches, the cascode mirror, the delay cell and the offset and balance rows of the input pairs are met at tt, ss and ff. The quantizer pair misses its three tail drop rows (the drop from VDD to its common source is below the 0.5 V that the cascode tail needs), so that run ends in SIGNOFF OPEN with the rows in `signoff/pending`. The figures are in `doc/primitives.rst`.
 
 Every open item of the specification is a row of `signoff/pending`, which CI prints.
 
-The operating point comes from `make sizing` of 2026-12-22. T_d is 3.595 ns and R_d C_d is 5.188 ns at tt, with one R_d unit of 5225.9 ohm (W 1.41 um, L 3.505 um) and 16 C_d units of 62.050 fF, both from ngspice runs of one unit with the kit models. ngspice applies no tc1 or tc2 to the res_xhigh_po body, so the simulated R_d is flat over temperature and R_d C_d at ss is 1.323 of tt. The sizing script prints the model-intended factor beside it. The rc row, the width of Z above VREF2 against eq. (1), is +0.38 % at tt, +0.64 % at ss and +0.07 % at ff in `signoff run signoff/rcdd_dac.toml` of 2026-12-22. Magic counts the junction of the S1D dummy on X twice in that extraction, and with the double count removed by `make tied` the figures are -0.20 %, +0.04 % and -0.47 %, which is what C_z is trimmed on. The attempts, the load on X by element and the crossing runs are in `doc/rc_core.rst`.
+The operating point comes from `make sizing` of 2026-12-22. T_d is 3.595 ns and R_d C_d is 5.188 ns at tt, with one R_d unit of 5225.9 ohm (W 1.41 um, L 3.505 um) and 16 C_d units of 62.050 fF, both from ngspice runs of one unit with the kit models. ngspice applies no tc1 or tc2 to the res_xhigh_po body, so the simulated R_d is flat over temperature and R_d C_d at ss is 1.323 of tt. The sizing script prints the model-intended factor beside it. The rc row, the width of Z above VREF2 against eq. (1), is +0.38 % at tt, +0.64 % at ss and +0.07 % at ff in `signoff run signoff/rcdd_dac.toml` of 2026-12-22. Magic counts the junction of the S1D dummy on X twice in that extraction, and with the double count removed by `make tied` the figures are -0.20 %, +0.04 % and -0.47 %, which is what C_z is trimmed on. These figures hold only with VREF1 from an ideal source and CLK1B switching at the same instants as CLK1, as in the rc testbench (rc_core report, section 3). The attempts, the load on X by element and the crossing runs are in `doc/rc_core.rst`.
 
 ## 2. Tools
 
