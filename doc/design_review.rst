@@ -25,12 +25,12 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - Transmission gates at 0.9 V sit in their dead band at 1.62 V, so a usable R_on costs large devices and mismatch.
      - high
      - References of 0.8, 0.5 and 0.2 V, and every switch an NMOS with 0.4 V or more of overdrive.
-     - rc_core uses NMOS switches only. The fbswitch R_on row and the polarity_mismatch row are not built yet. The charge_error row has no bench yet and already fails on the built rc_core and zcd (``signoff/pending``).
+     - rc_core uses NMOS switches only. The fbswitch R_on row is not built yet, and the charge_error and polarity_mismatch rows stand in ``signoff/pending`` with their reasons.
    * - R3
      - S2 in series with the discharging node puts 0.25 to 0.3 pF on it and moves the charge by 14 to 17 %.
      - high
      - S2 at the grounded end of R_d, sense switch S3 and reset switch S4, a budget term for capacitance on node x.
-     - rc_core is drawn with S2 at the grounded end, and the rc row of ``signoff/rcdd_dac.toml`` measures the width of Z on the extracted cell. It is met at revision 3 (R14). The charge_error row has no bench yet and already fails on the built rc_core and zcd, because the drawn zcd ends its pulse late (Z1).
+     - rc_core is drawn with S2 at the grounded end, and the rc row of ``signoff/rcdd_dac.toml`` measures the width of Z on the extracted cell. It is met at revision 3 (R14). The charge_error row stands in ``signoff/pending`` with its reason.
    * - R4
      - One ZCD stage integrates the slow ramp, so its end delay exceeds its step delay by 0.57 to 0.70 ns at ss.
      - high
@@ -80,7 +80,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - Simulated R_d C_d at ss is 1.324 of tt, not the 1.132 that the sizing script took from the model text, because ngspice applies no tc1 or tc2 to the res_xhigh_po body. With alpha 0.2 and T_d 5 ns, beta at ss is 0.947.
      - high
      - Corner factors from ngspice runs of one R_d unit and one C_d unit at every condition, with the kit loaded as the sign-off loads it. The model-text factor with tc1 and tc2 is printed beside them as not simulated. T_d is derived from the alpha and beta rows and is 3.595 ns at tt.
-     - ``tests/sizing.test`` 2.1 and 2.2 (ss and ff factors within 0.1 % of units that the test simulates itself), 2.3, 2.5 (simulated R_d flat over temperature, tc column not) and 1.3 (T_d against a hand calculation from the printed factors). ``make sizing`` of 2026-12-22 gives 1.3232 at ss and 0.7310 at ff. The pulse_end_beta row has no bench yet and already fails at tt and ss on the built rc_core and zcd (``signoff/pending``).
+     - ``tests/sizing.test`` 2.1 and 2.2 (ss and ff factors within 0.1 % of units that the test simulates itself), 2.3, 2.5 (simulated R_d flat over temperature, tc column not) and 1.3 (T_d against a hand calculation from the printed factors). ``make sizing`` of 2026-12-22 gives 1.3232 at ss and 0.7310 at ff. The pulse_end_beta row stands in ``signoff/pending`` with its reason.
    * - R14
      - Node x of the extracted rc_core carries 66 fF besides C_d, and the discharge runs 6 to 7 % long.
      - high
@@ -180,7 +180,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - The ZCD input offset is missing from the charge budget. The PMOS pair of the sizing file, 4 um by 0.18 um (0.72 um2 of gate, near the most that the 10 fF limit on node z leaves), has an offset sigma of 10.53 mV at tt over 40 mismatch samples, so at the crossing slope of 27.73 mV/ns 3 sigma moved the pulse end by 1139 ps, 22.8 % of the 5 ns T_d of revision 2. Both signs share the ZCD pulse, so polarity_mismatch cannot see it.
      - high
      - The offset is a budget term. The ZCD must cancel its offset in phase I, because a pair large enough to meet 5 % alone breaks the C_z limit. A project row for charge error over 40 mismatch samples at each corner, mean and 3 sigma within 5 %, comes with zcd.
-     - ``tclsh benches/studies/run_studies.tcl`` of 2026-12-22 at revision 3: mean 0.06 mV, sigma 10.53 mV, 3 sigma shift 934 ps at the 33.80 mV/ns that the sizing script now gives with C_z, 26.0 % of the 3.595 ns T_d. A hand figure from the kit's Pelgrom coefficient, sqrt(2) times 5.856 mV um over sqrt(W L), gives 9.76 mV (run over hand 1.08). The drawn pair prim_cc_zcd gives 9.34 mV over 300 samples of its extracted netlist at tt (``signoff sim signoff/primitives.toml prim_pair --corner tt --samples 300``), 0.96 of the hand figure. The row is listed as ``unbuilt:row:zcd_offset_charge``, which rc_core fails alone through the mismatch of its single R_d unit and its switches. The drawn zcd does not use prim_cc_zcd.
+     - ``tclsh benches/studies/run_studies.tcl`` of 2026-12-22 at revision 3: mean 0.06 mV, sigma 10.53 mV, 3 sigma shift 934 ps at the 33.80 mV/ns that the sizing script now gives with C_z, 26.0 % of the 3.595 ns T_d. A hand figure from the kit's Pelgrom coefficient, sqrt(2) times 5.856 mV um over sqrt(W L), gives 9.76 mV (run over hand 1.08). The drawn pair prim_cc_zcd gives 9.34 mV over 300 samples of its extracted netlist at tt (``signoff sim signoff/primitives.toml prim_pair --corner tt --samples 300``), 0.96 of the hand figure. The row stands in ``signoff/pending`` as ``unbuilt:row:zcd_offset_charge`` with its reason. The drawn zcd does not use prim_cc_zcd.
    * - N2
      - The quantizer input common mode has no value in volts. An NMOS StrongARM pair at the integrator common mode of 0.5 V carries 70 nA at tt and 131 nA at ss, 85 C for 2 um of width with its source at 0 V, far below threshold.
      - high
@@ -307,7 +307,7 @@ The plan of the DAC was read against its requirements in two reviews, and the pr
      - The three items are listed as ``unbuilt:check:zcd_headroom_ss_cold``, ``unbuilt:fault:cd_half_charge_error`` and ``unbuilt:fault:rd_open_pulse_end_beta``, and the row of zcd_inputs_swapped names all three of its targets.
      - ``tests/pending.test`` pending-1.5 (every FAIL line of the sizing script stands in the list with its table and condition) and pending-2.5 (every target of the fault table of the plan has a fault entry or a row), which both fail on the list of 46d031b, with eight tests of the two checks.
    * - T1
-     - Documents listed rows that the built cells fail as unbuilt, took revision 3 primitives for the drawn zcd, and omitted the ideal VREF1 and CLK1B that the rc figures need.
+     - Documents called rows that built cells fail unbuilt, gave revision 3 primitives as the zcd's and omitted the rc testbench's ideal VREF1 and CLK1B.
      - low
-     - Reasons and conditions stated.
-     - Not covered by a test.
+     - Wording mended.
+     - No test. zcd_delay and zcd_pulses hold the cause, other figures are uncommitted review runs.

@@ -21,7 +21,7 @@ The seven primitives of the library are checked in `signoff/primitives.toml` at 
 
 Every open item of the specification is a row of `signoff/pending`, which CI prints.
 
-The operating point comes from `make sizing` of 2026-12-22. T_d is 3.595 ns and R_d C_d is 5.188 ns at tt, with one R_d unit of 5225.9 ohm (W 1.41 um, L 3.505 um) and 16 C_d units of 62.050 fF, both from ngspice runs of one unit with the kit models. ngspice applies no tc1 or tc2 to the res_xhigh_po body, so the simulated R_d is flat over temperature and R_d C_d at ss is 1.323 of tt. The sizing script prints the model-intended factor beside it. The rc row, the width of Z above VREF2 against eq. (1), is +0.38 % at tt, +0.64 % at ss and +0.07 % at ff in `signoff run signoff/rcdd_dac.toml` of 2026-12-22. Magic counts the junction of the S1D dummy on X twice in that extraction, and with the double count removed by `make tied` the figures are -0.20 %, +0.04 % and -0.47 %, which is what C_z is trimmed on. These figures hold only with VREF1 from an ideal source and CLK1B switching at the same instants as CLK1, as in the rc testbench (rc_core report, section 3). The attempts, the load on X by element and the crossing runs are in `doc/rc_core.rst`.
+The operating point comes from `make sizing` of 2026-12-22. T_d is 3.595 ns and R_d C_d is 5.188 ns at tt, with one R_d unit of 5225.9 ohm (W 1.41 um, L 3.505 um) and 16 C_d units of 62.050 fF, both from ngspice runs of one unit with the kit models. ngspice applies no tc1 or tc2 to the res_xhigh_po body, so the simulated R_d is flat over temperature and R_d C_d at ss is 1.323 of tt. The sizing script prints the model-intended factor beside it. The rc row, the width of Z above VREF2 against eq. (1), is +0.38 % at tt, +0.64 % at ss and +0.07 % at ff in `signoff run signoff/rcdd_dac.toml` of 2026-12-22. Magic counts the junction of the S1D dummy on X twice in that extraction, and with the double count removed by `make tied` the figures are -0.20 %, +0.04 % and -0.47 %, which is what C_z is trimmed on. The conditions under which these figures hold, the attempts, the load on X by element and the crossing runs are in `doc/rc_core.rst`.
 
 ## 2. Tools
 
